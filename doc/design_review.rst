@@ -1,0 +1,404 @@
+Design review
+=============
+
+The converter turns VIN into a current, charges a 10 pF MIM capacitor between
+VBG2 and VBG1 and gives f = VIN/(2RCΔV), 500 kHz at 2.0 V. Its plan is given
+in "belcell architecture". Before any design work, the plan went through the
+design review recorded in "Design review of the architecture", section
+Findings, and the plan was changed as each finding states. This page keeps the
+project's own account of those findings and, for each one, the test or run that
+covers it.
+
+The project is at its first issue. Only the 1:8 common-centroid PNP array
+(pnp_cc8_s, pnp_cc8_m and pnp_cc8_l), the guard rings, the layout check and the
+pnp bench with its row pnp_ratio exist or are being written. Nothing of the
+reference pair or the converter exists yet. A test marked "not yet written"
+below covers nothing today, and the part named with it is the one that will
+write it.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - 1
+     - With VBG2 taken straight from the leg 2 node, the shunt needs about
+       2.9 µA while the leg carries 2 µA. Qb is left with pA to nA, VBG2 rises
+       with temperature (0.354, 0.428 and 0.488 V at -25, 27 and 75 °C) and f
+       drifts by about ±15.6 % on the ngspice model set.
+     - serious
+     - VBG2 is the tap of a high-value divider that draws at most a tenth of
+       the leg current. Node Y sits near 0.9 to 1.0 V, and the sizing is fitted
+       from -25 to 75 °C with VEB(I, T) simulated on the kit, holding I_Qb
+       above 0.5 µA at -25 °C at every corner.
+     - The VBG2 solver's tests (temperature coefficient study, not yet
+       written). The refpair rows dv_tracking and vbg2_sign (reference pair,
+       not yet built). The drift check (not yet written).
+   * - 2
+     - A 10 µA two-stage comparator switched in 10.3 ns on an 80 mV step but
+       needed 43 ns on the full-scale ramp and 90 ns on the 10 % ramp. That is
+       7.8 % of gain error at 1.8 V against the 5 % row.
+     - serious
+     - The comparators are cascades of low-gain wide-band stages ahead of the
+       latch, may draw up to 60 µA together, and are specified by their delay
+       on the full-scale ramp, at most 10 ns at ss, -25 °C and 3.0 V.
+     - The comparator ramp bench (converter design benches, not yet written).
+       The vfc rows gain_error and nonlinearity (converter, not yet built).
+   * - 3
+     - vcap overshoots each threshold by S·τ and needs another τ to come
+       back, so a period grows by 4τ, not 2τ. At τ = 10 ns the old formula
+       gave 495.0 kHz where the converter runs at 490.2 kHz.
+     - moderate
+     - f = f0/(1 + 4·τ·f0) is used everywhere.
+     - A hand check of the transfer bench at full scale against this formula
+       and the comparator bench's τ (converter, not yet written).
+   * - 4
+     - The CI time plan left out the fault re-runs, the drift check and the
+       stretch benches, which add 25 to 60 core-minutes. The total of 127 to
+       149 core-minutes is 64 to 75 minutes on 2 cores against the 60-minute
+       limit.
+     - serious
+     - Every run is counted by row, corner, temperature and fault, and the
+       cheaper forms are used (jitter at tt with 100 periods, the PNP fault as
+       a DC sweep, VDD stepped within one supply run, three drift points). The
+       plan still stands at 102 against 90 core-minutes, so the first
+       converter issue measures every line and shortens simulated time. No
+       row, corner or temperature is dropped.
+     - The CPU time that each bench reports (no bench reports it yet). The
+       CI time of the first converter issue (not yet run).
+   * - 5
+     - With the PNP ratio at 1, ln n = 0 and I_P falls to what A1's offset
+       allows (about 0.11 µA). Every bias copies I_P, so FOUT stops or crawls,
+       and a stopped FOUT is a crash to signoff's fault check rather than a
+       caught fault.
+     - serious
+     - The fault is a [[fault]] of refpair that must fail dv_tracking in a DC
+       sweep. The drift check fails with its own reason when vbg1 is out of
+       range or FOUT has no edges.
+     - The pnp_ratio fault entry of refpair (reference pair, not yet added).
+       A test of the drift check with a dead reference (drift check, not yet
+       written). The primitives row pnp_ratio of this issue measures the
+       array's ΔVBE and does not exercise this fault.
+   * - 6
+     - Halving the ladder unit halves Rtop, Rbot and Rvi together. f doubles,
+       but f_ideal doubles with the measured R, so gain_error does not move.
+     - serious
+     - The fault halves the ladder unit and must fail the gain row, which
+       holds the full-scale frequency to 475 to 525 kHz and reads about 1 MHz
+       under the fault.
+     - The r_halved fault entry of vfc (converter, not yet added).
+   * - 7
+     - The same resistor is 737 kΩ on the combined model set and 571 kΩ on
+       the ngspice set at 27 °C, and the converter drifts by -6.6 % and +8.3 %
+       on the combined set but by about 0 on the ngspice set. A Verilog-A
+       model filled from either set misses the other by up to 8 % in drift and
+       29 % in scale.
+     - serious
+     - The model takes R's scale, tc1 and tc2 as parameters. The signoff row
+       runs it on the combined set with both coefficients at 0, and the
+       datasheet's instance takes the kit's coefficients and says so.
+       Case 1 of the second review (below) traces the scale gap to the narrow
+       resistor width.
+     - The model_tracking row (Verilog-A model, not yet built). A unit test of
+       the model at both settings against a hand calculation (Verilog-A
+       model, not yet written).
+   * - 8
+     - The combined set gives -6.6 % and +8.3 % of drift on every run, so the
+       drift rows can never pass there, and signoff's corner library key takes
+       Liberty files, so it can't be pointed at the ngspice set.
+     - moderate
+     - None within the rules. Re-centring the design on a resistor without a
+       coefficient would make a converter that drifts on silicon. The drift
+       rows stay open with their 'tool:' reason in the specification's list
+       of open items, the drift check stands in and gates CI, and the README
+       and the datasheet state that the converter ends in SIGNOFF OPEN.
+     - The drift check in CI (not yet written).
+   * - 9
+     - At ss, -25 °C and 3.0 V the comparator input pair has VSG = 1.37 V with
+       its n-well at VDD, which leaves 0.21 V of headroom at a 1.22 V common
+       mode instead of 0.38 V.
+     - moderate
+     - Each PMOS input pair sits in its own n-well tied to its tail node.
+     - The comparator ramp bench at ss, -25 °C and 3.0 V (converter design
+       benches, not yet written).
+   * - 10
+     - About 60° of phase margin for A2 with pole splitting at the pass gate
+       needs 15 to 50 pF, up to 25,000 µm² of MIM that the area table did not
+       carry.
+     - moderate
+     - The area table carries it (68,000 µm² in the worst case against
+       80,000 µm²). The loop-gain bench of A2 sets the real value.
+     - The loop-gain bench of A2 (converter design benches, not yet written).
+       The vfc area row (converter, not yet drawn).
+
+Second review of the plan
+-------------------------
+
+Four more cases were raised in an issue against the plan, found by reading it
+without simulation. Each was then run here with the shortest deck that shows
+it, on one device or block at tt. The decks are in doc/review/. Run each from
+the repository root with PDK_ROOT set, for example::
+
+   ngspice -b doc/review/res_combined.sp
+
+Each deck runs on one thread in 3 to 14 s on this machine and prints its
+figures to the terminal. The decks load no .spiceinit. Running the three decks
+that use kit models again with the kit's spinit settings (ngbehavior=hsa) gave
+the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 36 18
+
+   * - Case
+     - What the run showed
+     - Deck
+     - State
+   * - 1
+     - The 28 % gap between the sets comes from the 0.35 µm width. At 5.73 µm
+       the sets agree within 0.93 % at 27 °C.
+     - res_combined.sp, res_ngspice.sp
+     - held, the ladder and the drift check are not built yet
+   * - 2
+     - No run is possible yet. The case holds for the row as the plan words
+       it.
+     - none
+     - held, the reference pair is not built yet
+   * - 3
+     - A one-sided 1 % error moves the period by 0.505 %, equal and opposite
+       errors by 0.010 %. The low-end budget sums to 5.1 %.
+     - mirror_mismatch.sp, and the hand calculation below
+     - held, the converter is not built yet
+   * - 4
+     - R1's drift moves VEB by -1.74 mV at -25 °C and +2.03 mV at 75 °C, a
+       slope of +30.9 ppm/°C on 1.22 V.
+     - veb_r1_drift.sp
+     - held, the reference pair is not built yet
+
+Case 1: resistor scale on the two model sets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Full scale is set by the absolute value of R. If the ladder unit differs
+between the two model sets, full scale can pass at 500 kHz on the combined set
+and sit far off on the ngspice set, which the gain row never sees.
+
+Each width was instantiated as 35 squares of the kit's fixed-width cell
+(sky130_fd_pr__res_xhigh_po_0p35 and so on, l = 35·w) with 0.1 V across it. R
+was taken from the source current. Both model cards state 2,000 Ω/sq. The
+combined card applies a narrow-width correction (an effective width of
+w - 0.056 µm, less a further term below 0.69 µm) that the ngspice set's
+fixed-width cells don't have. Runs: ``ngspice -b doc/review/res_combined.sp``
+and ``ngspice -b doc/review/res_ngspice.sp``, on this machine.
+
+.. list-table:: R of 35 squares of res_xhigh_po, tt
+   :header-rows: 1
+
+   * - w (µm)
+     - l (µm)
+     - combined, 27 °C (kΩ)
+     - ngspice, -25 °C (kΩ)
+     - ngspice, 27 °C (kΩ)
+     - ngspice, 75 °C (kΩ)
+     - Ω/sq at 27 °C, combined / ngspice
+     - combined over ngspice at 27 °C
+     - full scale on ngspice if 500 kHz on combined
+   * - 0.35
+     - 12.25
+     - 90.14
+     - 76.44
+     - 70.58
+     - 66.08
+     - 2,575 / 2,017
+     - +27.7 %
+     - 639 kHz
+   * - 0.69
+     - 24.15
+     - 76.18
+     - 76.26
+     - 70.40
+     - 65.89
+     - 2,177 / 2,011
+     - +8.2 %
+     - 541 kHz
+   * - 1.41
+     - 49.35
+     - 72.94
+     - 76.09
+     - 70.23
+     - 65.72
+     - 2,084 / 2,006
+     - +3.9 %
+     - 519 kHz
+   * - 2.85
+     - 99.75
+     - 71.45
+     - 75.99
+     - 70.12
+     - 65.62
+     - 2,041 / 2,004
+     - +1.9 %
+     - 510 kHz
+   * - 5.73
+     - 200.55
+     - 70.72
+     - 75.93
+     - 70.07
+     - 65.57
+     - 2,021 / 2,002
+     - +0.93 %
+     - 505 kHz
+
+The combined set stays within 0.02 % of its 27 °C value at -25 and 75 °C at
+every width. The ngspice set moves by +8.3 to +8.4 % at -25 °C and -6.4 % at
+75 °C, about -1,470 ppm/°C. At -25 and 75 °C the sets therefore differ by this
+drift at every width, and no width makes them agree there. The 0.35 µm by
+100 µm resistor of the temperature table in "belcell architecture", section
+Temperature coefficients, gave 737.4 kΩ on the combined set at every
+temperature and 619.8, 572.0 and 535.2 kΩ on the ngspice set at -25, 27 and
+75 °C. The figures at 0.35 µm and 5.73 µm agree within 0.02 % with a hand
+calculation from the formulas of the two model cards.
+
+The generic cell sky130_fd_pr__res_xhigh_po with w and l gives the combined
+set's value on both sets (within 0.003 % at 27 °C) and the drift on the
+ngspice set. Magic extracts the kit's generated resistor as the fixed-width
+cell, though (a scratch extraction of the 0.35 µm and 5.73 µm generators on
+this machine gave sky130_fd_pr__res_xhigh_po_0p35 and _5p73 with l), so the
+fixed-width rows above are the ones that apply to an extracted netlist. The
+combined card also states that its data came from 1.4 kΩ/sq silicon, so
+neither set is a measurement of the 2 kΩ/sq process.
+
+Rules for the ladder (next issue) and the drift check:
+
+* The units of Rtop, Rbot and Rvi are 5.73 µm wide, the only width at which
+  the two sets agree within 1 % at 27 °C. If area forces a narrower unit, the
+  width and its gap from this table are written into the ladder's report.
+* Every resistor ratio is formed from identical units.
+* The drift check also holds the full-scale frequency on the ngspice set at
+  27 °C to 475 to 525 kHz, at tt, ss and ff.
+
+The width costs area. Rtop, Rbot and Rvi together are about 600 kΩ, or 300
+squares, which is about 9,850 µm² of resistor body at 5.73 µm and 2,440 µm² at
+2.85 µm (hand estimate, nothing drawn), against 6,000 µm² for every ladder and
+the divider in the area table. The VBG2 divider of several MΩ can't use the
+wide unit, so its ratio to R1 differs between the sets, and the VBG2 solver
+must check its result with both sets' values.
+
+Case 2: start-up rows that pass on a dead reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+startup_slow and startup_fast measure the time until VBG1 and VBG2 are within
+1 % of their final values. If the ramp bench takes the final values from the
+end of the same transient, a reference that never starts is within 1 % of its
+own dead values at once, and both rows pass. Nothing of the reference pair
+exists, so no run was made.
+
+Rules for the ramp bench (reference pair):
+
+* The final values of VBG1 and VBG2 come from a DC operating point of the same
+  netlist at the same corner, supply and temperature.
+* That operating point must itself be live (VBG1 and I_P inside stated
+  windows), because a bandgap also has a dead DC solution, and a dead DC point
+  would again agree with a dead ramp.
+* The bench fails if VBG1 or VBG2 does not end within 1 % of those values.
+* A test runs the bench on a copy with the start-up circuit removed (a patch
+  under tests/faults/) and must see both rows fail.
+
+Case 3: mismatch at the low end of the input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a charge current Ic and a discharge current Id, the period is
+T = CΔV/Ic + CΔV/Id and the nominal period is T0 = 2CΔV/I. Writing
+Ic = I(1 + a) and Id = I(1 + b)::
+
+   T/T0 = (1/(1 + a) + 1/(1 + b)) / 2  ≈  1 - (a + b)/2 + (a² + b²)/2
+
+* Equal and opposite errors (a = ε, b = -ε): T/T0 = 1/(1 - ε²). The first
+  order cancels, and 1 % costs 0.010 %.
+* One-sided error (a = 0, b = -ε): T/T0 = 1 + ε/(2(1 - ε)), so the first
+  order is ε/2, and 1 % costs 0.505 %.
+
+The statement in "belcell architecture", section Timing current and
+capacitor, that a mismatch changes the period only by 1/(1 - ε²) holds for
+case (a) only. The charge source and the discharge sink are separate copies
+(the sink through a second mirror), so their errors are independent, and the
+first-order error is the mean of the two current errors. "Design review of the architecture",
+section Checked and found sound, carries the same statement.
+
+An ideal triangle oscillator (10 pF, window 0.72 to 1.22 V, 5 µA) gave
+periods of 2.00008 µs with equal currents, 2.00029 µs with 5.05 and 4.95 µA
+(+0.0103 %) and 2.01018 µs with 5.00 and 4.95 µA (+0.505 %). Run:
+``ngspice -b doc/review/mirror_mismatch.sp``, on this machine. This agrees
+with the hand figures within 0.001 %.
+
+The error budget of "belcell architecture", section Budgets, at VIN = 0.2 V
+adds A2's offset (3 %), the comparator overshoot (1.2 %), the timing-node
+parasitics (0.5 %), the Rvi mismatch (0.2 %) and the delay (4·10 ns·50 kHz =
+0.2 %) to 5.1 %, past the 5 % of gain_error before any mirror error. The
+spread bench runs at VIN = 2.0 V only, so no bench looks at mismatch where it
+is largest.
+
+Rules for the converter:
+
+* The spread samples include VIN = 0.2 V.
+* An own check holds the 3-sigma law error at 0.2 V within 5 %.
+* The error budget carries the mirror error as the mean of the charge and
+  discharge current errors, not as ε².
+
+Case 4: VBG1 under a drifting R1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core current is I_P = VT·ln 8/R1, so R1's own drift moves VEB of the leg
+device, while the PTAT part of VBG1 (Ra·I_P) is a resistor ratio and doesn't
+move. On the combined set R1 is flat, so vbg1_flat can pass there while the
+real VBG1 carries the extra slope.
+
+One pnp_05v5_W3p40L3p40 (base and collector grounded) was run on the combined
+set at I_P for R1 = 27 kΩ flat and for R1 with the drift of the 5.73 µm unit
+in case 1 (R1(T)/R1(27 °C) = 1.08365 at -25 °C and 0.93573 at 75 °C). Run:
+``ngspice -b doc/review/veb_r1_drift.sp``, on this machine.
+
+.. list-table:: VEB at flat and drifting R1, combined set, tt
+   :header-rows: 1
+
+   * - Temperature
+     - I_P, flat R1
+     - I_P, drifting R1
+     - VEB, flat R1
+     - VEB, drifting R1
+     - Shift
+   * - -25 °C
+     - 1.647 µA
+     - 1.520 µA
+     - 0.78776 V
+     - 0.78602 V
+     - -1.74 mV
+   * - 27 °C
+     - 1.992 µA
+     - 1.992 µA
+     - 0.69764 V
+     - 0.69764 V
+     - 0
+   * - 75 °C
+     - 2.311 µA
+     - 2.469 µA
+     - 0.61126 V
+     - 0.61329 V
+     - +2.03 mV
+
+The shift adds a slope of +30.9 ppm/°C to a 1.22 V reference, more than the
+whole 30 ppm/°C of vbg1_flat. An ideal junction gives -1.72 mV and +1.99 mV by hand
+(VT·ln of the current ratio).
+
+Rules for the reference pair:
+
+* VBG1 is sized to stay within 30 ppm/°C on both model sets, so its slope on
+  the combined set is placed between the two.
+* An own check runs the refpair temperature sweep on the ngspice set and holds
+  VBG1 to the same 30 ppm/°C.
