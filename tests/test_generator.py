@@ -1,0 +1,124 @@
+# Generator core
+
+import re
+
+import pytest
+
+from belcell import kit as kits
+from belcell import magic
+from belcell.primitives.guard import GuardRing
+from belcell.primitives.pnp import PnpArray
+from belcell.tcl import GeometryError, Layout
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load("sky130A")
+
+
+def test_unknown_kit_fails():
+    print("load the made-up kit nokit")
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
+        kits.load("nokit")
+
+
+def test_missing_kit_folder_fails(tmp_path):
+    print("load sky130A from an empty PDK root")
+    with pytest.raises(kits.KitError, match="no folder"):
+        kits.load("sky130A", pdk_root=tmp_path)
+
+
+def test_off_grid_rectangle_fails(kit):
+    print("paint a box 2 nm off the 5 nm grid")
+    cell = Layout("probe", kit)
+    with pytest.raises(GeometryError, match="off the 5 nm grid"):
+        cell.rect("met1", 0, 0, 502, 500)
+
+
+def test_unknown_layer_fails(kit):
+    print("paint a layer the kit does not have")
+    with pytest.raises(GeometryError, match="no layer 'nokit_metal'"):
+        Layout("probe", kit).rect("nokit_metal", 0, 0, 500, 500)
+
+
+def test_empty_box_fails(kit):
+    print("paint an empty box")
+    with pytest.raises(GeometryError, match="empty box"):
+        Layout("probe", kit).rect("met1", 0, 0, 0, 500)
+
+
+def test_port_order_must_match(kit):
+    print("order ports that were not drawn")
+    cell = Layout("probe", kit)
+    box = cell.rect("met1", 0, 0, 500, 500)
+    cell.port("A", "met1", box)
+    with pytest.raises(GeometryError, match="differ from the drawn ones"):
+        cell.order_ports(["A", "B"])
+
+
+def test_tcl_in_magic_units(kit):
+    print("write a box in Magic's 5 nm internal units")
+    cell = Layout("probe", kit)
+    box = cell.rect("met1", 0, 0, 1000, 500)
+    cell.port("A", "met1", box)
+    script = cell.tcl("/tmp/probe.gds", "/tmp")
+    assert "box values 0 0 200 100\npaint metal1" in script
+    assert "port make 1" in script
+
+
+def test_magic_unknown_layer_fails(kit, tmp_path):
+    print("run Magic on a script that paints a layer sky130A lacks")
+    with pytest.raises(magic.MagicError):
+        magic.run("box values 0 0 100 100\npaint nokitlayer\n", tmp_path / "run", kit)
+
+
+def test_magic_tcl_error_fails(kit, tmp_path):
+    print("run Magic on a script with a Tcl error")
+    with pytest.raises(magic.MagicError, match="tcl error"):
+        magic.run("nokit_command 1 2 3\n", tmp_path / "run", kit)
+
+
+def test_magic_good_script_runs(kit, tmp_path):
+    print("run Magic on a script that paints one box")
+    log = magic.run("box values 0 0 100 100\npaint metal1\n", tmp_path / "run", kit)
+    assert magic.DONE in log
+
+
+def test_magic_log_without_end_fails():
+    print("scan a log that stops before the end marker")
+    assert "the script did not run to its end" in magic.faults("Loading sky130A\n")
+
+
+@pytest.mark.parametrize("rings, dummies", [(1, 16), (2, 40)])
+def test_array_roles(rings, dummies):
+    print(f"count the sites of an array with {rings} dummy rings")
+    array = PnpArray("probe", unit="3p40", dummy_rings=rings)
+    roles = [role for _, _, role in array.sites()]
+    assert roles.count("Q1") == 1
+    assert roles.count("Q2") == 8
+    assert roles.count("D") == dummies
+    centre = array.size // 2
+    assert array.role(centre, centre) == "Q1"
+
+
+def test_array_needs_a_dummy_ring():
+    print("ask for an array without dummies")
+    with pytest.raises(ValueError, match="at least one dummy ring"):
+        PnpArray("probe", dummy_rings=0)
+
+
+def test_array_schematic(kit):
+    print("render the pnp_cc8_m schematic")
+    text = PnpArray("pnp_cc8_m").schematic(kit)
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(devices) == 25
+    assert not any(re.search(r"\bm\s*=", line) for line in devices)
+    emitters = [line.split()[3] for line in devices]
+    assert emitters.count("E1") == 1 and emitters.count("E2") == 8 and emitters.count("B") == 16
+    assert ".subckt pnp_cc8_m E1 E2 B C" in text
+
+
+def test_guard_ring_kind():
+    print("ask for a guard ring of an unknown kind")
+    with pytest.raises(ValueError, match="unknown guard ring kind"):
+        GuardRing("probe", "nokit", 10)
