@@ -3,9 +3,9 @@
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -113,9 +113,23 @@ def prepare(run_dir):
     return run_dir
 
 
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def wait_with_usage(process, timeout_s):
+    """Reap one child and return (status, CPU seconds) of that child alone.
+
+    RUSAGE_CHILDREN would add every child reaped meanwhile, which is wrong when
+    several runs share the process, so the child is reaped with wait4.
+    """
+    deadline = time.monotonic() + timeout_s
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid == process.pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            process.wait()
+            return None, None
+        time.sleep(0.02)
 
 
 def run(deck_text, run_dir, required=(), seed=1, timeout_s=TIMEOUT_S, init=()):
@@ -133,26 +147,23 @@ def run(deck_text, run_dir, required=(), seed=1, timeout_s=TIMEOUT_S, init=()):
 
     # Run ngspice on one thread
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    cpu_before = children_cpu_s()
     with open(log, "w") as stream:
-        try:
-            completed = subprocess.run(
-                [ngspice, "-b", DECK], cwd=run_dir, env=environment,
-                stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT,
-                timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            text = log.read_text(errors="replace")
-            raise SimError(f"ngspice ran past the {timeout_s} s guard in {run_dir}\n"
-                           f"{tail(text)}") from None
-    cpu_s = children_cpu_s() - cpu_before
+        process = subprocess.Popen(
+            [ngspice, "-b", DECK], cwd=run_dir, env=environment,
+            stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        returncode, cpu_s = wait_with_usage(process, timeout_s)
+    if returncode is None:
+        text = log.read_text(errors="replace")
+        raise SimError(f"ngspice ran past the {timeout_s} s guard in {run_dir}\n"
+                       f"{tail(text)}")
     text = log.read_text(errors="replace")
 
     # Judge the log
     def fail(reason):
         raise SimError(f"{reason} ({log})\n{tail(text)}")
 
-    if completed.returncode != 0:
-        fail(f"ngspice exited with {completed.returncode}")
+    if returncode != 0:
+        fail(f"ngspice exited with {returncode}")
     errors = error_lines(text)
     if errors:
         fail(f"ngspice reported: {errors[0]}")
@@ -165,4 +176,4 @@ def run(deck_text, run_dir, required=(), seed=1, timeout_s=TIMEOUT_S, init=()):
         fail(f"figures not printed: {', '.join(missing)}")
 
     return SimResult(figures=figures, run_dir=run_dir, log=log, cpu_s=cpu_s,
-                     returncode=completed.returncode)
+                     returncode=returncode)

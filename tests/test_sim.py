@@ -190,3 +190,41 @@ def test_foreign_folder_is_left_alone(tmp_path):
     with pytest.raises(sim.SimError, match="another origin"):
         sim.run(divider(), foreign)
     assert (foreign / "notes.txt").read_text() == "keep"
+
+
+BUSY = """* busy RC for CPU timing
+R1 a b 1k
+V1 a 0 SIN(0 1 1meg)
+C1 b 0 1p
+.control
+set num_threads=1
+tran 1n 0.3m
+let done = 1
+print done
+.endc
+.end
+"""
+
+
+def test_cpu_time_is_the_run_alone(tmp_path):
+    import resource
+    from concurrent.futures import ThreadPoolExecutor
+
+    # time one run against the process's own child usage
+    print("time one busy run alone")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    alone = sim.run(BUSY, tmp_path / "alone", required=["done"])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    measured = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"  runner {alone.cpu_s:.3f} s, getrusage {measured:.3f} s")
+    assert alone.cpu_s > 0.05
+    assert alone.cpu_s == pytest.approx(measured, rel=0.1, abs=0.02)
+
+    # two runs at once must each report about one run, not both
+    print("time two busy runs side by side")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pair = list(pool.map(lambda n: sim.run(BUSY, tmp_path / f"pair{n}", required=["done"]),
+                             range(2)))
+    for result in pair:
+        print(f"  runner {result.cpu_s:.3f} s")
+        assert result.cpu_s < 1.6 * alone.cpu_s + 0.05

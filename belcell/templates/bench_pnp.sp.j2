@@ -10,8 +10,8 @@
 
 * equal emitter currents from the supply, bases and collectors grounded
 VDD vdd 0 {vdd}
-IE1 vdd E1 DC 2u
-IE2 vdd E2 DC 2u
+IE1 vdd E1 DC {{ current | default('2u') }}
+IE2 vdd E2 DC {{ current | default('2u') }}
 VB B 0 DC 0
 VC C 0 DC 0
 

@@ -1,0 +1,71 @@
+# Characterisation of the extracted primitives
+
+import argparse
+import csv
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from belcell import kit as kits
+from belcell import sim
+from belcell.templates import render
+
+CORNERS = {"tt": 3.3, "ss": 3.0, "ff": 3.6}
+TEMPERATURES = (-25, 27, 75)
+PNP_CELLS = ("pnp_cc8_s", "pnp_cc8_m", "pnp_cc8_l")
+# the core's 2 uA, and for the small array also the current at the large unit's density
+PNP_CURRENTS = {"pnp_cc8_s": ("2u", "80n"), "pnp_cc8_m": ("2u",), "pnp_cc8_l": ("2u",)}
+PNP_FIGURES = ("dvbe_mv", "vt_ln8_mv", "dvbe_error_pct")
+
+
+def pnp_point(kit, netlists, out, cell, current, corner, temp):
+    deck = render("bench_pnp.sp.j2", model_lib=kit.model_lib, corner=corner,
+                  netlist=(netlists / f"{cell}.spice").resolve(), cell=cell,
+                  temp=temp, vdd=CORNERS[corner], current=current)
+    result = sim.run(deck, out / "pnp" / f"{cell}_{current}_{corner}_{temp}",
+                     required=PNP_FIGURES)
+    return {"cell": cell, "current": current, "corner": corner, "temp": temp,
+            "cpu_s": round(result.cpu_s, 2),
+            **{name: result[name] for name in PNP_FIGURES}}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m belcell.characterize")
+    parser.add_argument("--netlists", default="build/extracted",
+                        help="folder of the netlists that signoff extract wrote")
+    parser.add_argument("--out", default="build/characterize")
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    kit = kits.load()
+    netlists, out = Path(args.netlists), Path(args.out)
+    missing = [cell for cell in PNP_CELLS if not (netlists / f"{cell}.spice").is_file()]
+    if missing:
+        parser.error(f"no extracted netlist of {', '.join(missing)} in {netlists}; "
+                     "run signoff extract first")
+
+    # run every point, one ngspice thread per worker
+    points = [(cell, current, corner, temp) for cell in PNP_CELLS
+              for current in PNP_CURRENTS[cell] for corner in CORNERS for temp in TEMPERATURES]
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        rows = list(pool.map(lambda point: pnp_point(kit, netlists, out, *point), points))
+
+    # write the table
+    out.mkdir(parents=True, exist_ok=True)
+    table = out / "pnp_cc8.csv"
+    with open(table, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"{'cell':10} {'current':7} {'corner':6} {'temp':>5} {'dvbe_mv':>9} {'vt_ln8_mv':>9} "
+          f"{'error_pct':>9} {'cpu_s':>6}")
+    for row in rows:
+        print(f"{row['cell']:10} {row['current']:7} {row['corner']:6} {row['temp']:>5} "
+              f"{row['dvbe_mv']:9.3f} "
+              f"{row['vt_ln8_mv']:9.3f} {row['dvbe_error_pct']:9.3f} {row['cpu_s']:6.2f}")
+    print(f"wrote {table}; total ngspice CPU {sum(row['cpu_s'] for row in rows):.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,7 +9,7 @@ make          # build every layout, schematic and testbench from source into bui
 make test     # unit tests, the layout check and every signoff configuration
 ```
 
-`.ci/run` installs the Python and system packages that these use and then runs `make test`.
+`.ci/run` installs the Python and system packages that these use and then runs `make test`. `make characterize` runs the testbenches on the extracted cells over every corner and temperature, outside CI.
 
 ## What you need
 
@@ -48,4 +48,4 @@ In the PNP arrays Q1 (port E1) is the centre unit of a 3 x 3 block and Q2 (port 
 | belcell/templates/ | Jinja2 templates of schematics and testbenches |
 | signoff/ | signoff configurations, the locked limits and the list of open items |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
-| doc/ | the design review table and study reports |
+| doc/ | the design review table, the cell reports (doc/pnp_cc8.rst) and study reports |
