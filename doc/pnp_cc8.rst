@@ -131,3 +131,16 @@ pnp_cc8_s misses 1.5 % at every corner and is not meant for a 2 µA core. At
 3.84 to 4.06 %, because its model card has an emission coefficient nf of 1.028
 (2.8 % on its own) where the large unit's is 1.000. Use pnp_cc8_s only where a
 few percent of ΔVBE error is acceptable.
+
+Mismatch
+--------
+
+The row pnp_ratio takes no mismatch samples, so signoff judges the nominal
+device only. ``signoff sim signoff/primitives.toml pnp --corner tt --samples
+30`` on this machine ran 30 mismatch samples of the extracted pnp_cc8_m at tt
+and 27 °C with signoff's fixed seeds. ΔVBE spread with a sigma of 0.079 mV,
+and dvbe_error_pct ran from 0.888 to 1.510 % (mean 1.233 %, sigma 0.146 %).
+One of the 30 samples is past 1.5 %. The mean plus three sigma is 1.67 % at
+27 °C, and at 75 °C, where the nominal error is 0.09 points higher, it would
+be larger still (not simulated). A core that needs ΔVBE within 1.5 % on every
+part needs more emitter area per side than one W3p40L3p40 unit for Q1.
