@@ -142,5 +142,6 @@ and 27 °C with signoff's fixed seeds. ΔVBE spread with a sigma of 0.079 mV,
 and dvbe_error_pct ran from 0.888 to 1.510 % (mean 1.233 %, sigma 0.146 %).
 One of the 30 samples is past 1.5 %. The mean plus three sigma is 1.67 % at
 27 °C, and at 75 °C, where the nominal error is 0.09 points higher, it would
-be larger still (not simulated). A core that needs ΔVBE within 1.5 % on every
-part needs more emitter area per side than one W3p40L3p40 unit for Q1.
+be larger still (not simulated). By area scaling of the mismatch, a core that
+needs ΔVBE within 1.5 % on every part would need more emitter area on the Q1
+side than one W3p40L3p40 unit. No such array was drawn or simulated.

@@ -24,6 +24,8 @@ make test     # unit tests, the layout check and every signoff configuration
 
 `signoff` judges what belcell builds. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, each of which stands in `signoff/pending` with its reason. The specification is locked under `signoff/*.limits.toml`, copied unchanged from the project's shared specification.
 
+`signoff run signoff/primitives.toml` ends in `SIGNOFF OPEN` today. Beside the primitives that are not built yet, the LVS items of the six guard rings stay open with a reason that starts with `tool:`, because signoff's LVS refuses a schematic without a device and a bare ring has none. The layout check stands in for them.
+
 ## Cells
 
 | Cell | What it is | Ports |
