@@ -3,6 +3,7 @@
 import argparse
 import csv
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,18 +11,30 @@ from belcell import kit as kits
 from belcell import sim
 from belcell.templates import render
 
-CORNERS = {"tt": 3.3, "ss": 3.0, "ff": 3.6}
-TEMPERATURES = (-25, 27, 75)
+LIMITS = Path("signoff/primitives.limits.toml")
 PNP_CELLS = ("pnp_cc8_s", "pnp_cc8_m", "pnp_cc8_l")
 # the core's 2 uA, and for the small array also the current at the large unit's density
 PNP_CURRENTS = {"pnp_cc8_s": ("2u", "80n"), "pnp_cc8_m": ("2u",), "pnp_cc8_l": ("2u",)}
 PNP_FIGURES = ("dvbe_mv", "vt_ln8_mv", "dvbe_error_pct")
 
 
-def pnp_point(kit, netlists, out, cell, current, corner, temp):
-    deck = render("bench_pnp.sp.j2", model_lib=kit.model_lib, corner=corner,
+def conditions(limits=LIMITS):
+    """Corners and temperatures of the pnp_ratio row, from the locked limits."""
+    try:
+        spec = tomllib.loads(Path(limits).read_text())
+        corners = {corner["name"]: (corner["process"], corner["vdd"]) for corner in spec["corner"]}
+        row = next(row for row in spec["spec"] if row["name"] == "pnp_ratio")
+        temperatures = tuple(row["at"]["temp"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration) as error:
+        raise SystemExit(f"characterize: cannot read the pnp_ratio corners from {limits}: {error!r}")
+    return corners, temperatures
+
+
+def pnp_point(kit, netlists, out, corners, cell, current, corner, temp):
+    process, vdd = corners[corner]
+    deck = render("bench_pnp.sp.j2", model_lib=kit.model_lib, corner=process,
                   netlist=(netlists / f"{cell}.spice").resolve(), cell=cell,
-                  temp=temp, vdd=CORNERS[corner], current=current)
+                  temp=temp, vdd=vdd, current=current)
     result = sim.run(deck, out / "pnp" / f"{cell}_{current}_{corner}_{temp}",
                      required=PNP_FIGURES)
     return {"cell": cell, "current": current, "corner": corner, "temp": temp,
@@ -35,6 +48,7 @@ def main(argv=None):
                         help="folder of the netlists that signoff extract wrote")
     parser.add_argument("--out", default="build/characterize")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--limits", default=str(LIMITS))
     args = parser.parse_args(argv)
 
     kit = kits.load()
@@ -45,10 +59,12 @@ def main(argv=None):
                      "run signoff extract first")
 
     # run every point, one ngspice thread per worker
+    corners, temperatures = conditions(args.limits)
     points = [(cell, current, corner, temp) for cell in PNP_CELLS
-              for current in PNP_CURRENTS[cell] for corner in CORNERS for temp in TEMPERATURES]
+              for current in PNP_CURRENTS[cell] for corner in corners for temp in temperatures]
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        rows = list(pool.map(lambda point: pnp_point(kit, netlists, out, *point), points))
+        rows = list(pool.map(lambda point: pnp_point(kit, netlists, out, corners, *point),
+                             points))
 
     # write the table
     out.mkdir(parents=True, exist_ok=True)

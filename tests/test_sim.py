@@ -2,7 +2,9 @@
 
 import math
 import os
+import resource
 import stat
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -207,9 +209,6 @@ print done
 
 
 def test_cpu_time_is_the_run_alone(tmp_path):
-    import resource
-    from concurrent.futures import ThreadPoolExecutor
-
     # time one run against the process's own child usage
     print("time one busy run alone")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
