@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from belcell.checks import layout
+from belcell.checks.layout import cells, configuration, groups, tracing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "layout"
@@ -35,7 +35,7 @@ def draw(case, path):
 
 
 def run(gds, config):
-    results = layout.check_cell(gds, config)
+    results = cells.check_cell(gds, config)
     for result in results:
         print(result.line())
     return results
@@ -76,7 +76,7 @@ def test_case(case, tmp_path):
 def test_centroid_l_shape():
     print("L of 4 x 1 um and 1 x 3 um: centroid (9.5/7, 9.5/7) um")
     region = db.Region(db.Box(0, 0, 4000, 1000)) + db.Region(db.Box(0, 1000, 1000, 4000))
-    x, y = layout.centroid(region.merged().each())
+    x, y = tracing.centroid(region.merged().each())
     assert (x, y) == (Fraction(9500, 7), Fraction(9500, 7))
 
 
@@ -85,7 +85,7 @@ def test_centroid_with_hole():
     region = db.Region(db.Box(0, 0, 4000, 4000)) - db.Region(db.Box(500, 500, 1500, 1500))
     polygons = list(region.merged().each())
     assert len(polygons) == 1 and polygons[0].holes() == 1
-    x, y = layout.centroid(polygons)
+    x, y = tracing.centroid(polygons)
     assert x == y == Fraction(31000, 15)
 
 
@@ -96,14 +96,14 @@ def test_unit_size_order(first, tmp_path):
     print(f"narrow Q2 emitter listed {'first' if first else 'last'}: the unit stays 3.400 x 3.400 um")
     gds = synth.pnp_array(tmp_path / "pnp_cc8_m.gds", "pnp_cc8_m",
                           resize=[{"site": [3, 3], "size": [3.3, 3.4]}])
-    cell, reason = layout.open_cell(gds, "pnp_cc8_m")
+    cell, reason = tracing.open_cell(gds, "pnp_cc8_m")
     assert reason is None
-    devices = cell.devices(layout.DEVICE_KINDS["pnp_emitter"])
+    devices = cell.devices(tracing.DEVICE_KINDS["pnp_emitter"])
     odd = [d for d in devices if d.width == 3300]
     assert len(odd) == 1
     rest = [d for d in devices if d is not odd[0]]
     results = []
-    layout.check_dummies(cell, PNP["group"][0], odd + rest if first else rest + odd, results)
+    groups.check_dummies(cell, PNP["group"][0], odd + rest if first else rest + odd, results)
     print(results[0].line())
     assert not results[0].passed
     assert results[0].text.startswith("active at (23.450, 23.450) is 3.300 x 3.400 um, "
@@ -156,21 +156,22 @@ def test_gds_truncated(tmp_path):
 def test_config_error(change, message, tmp_path):
     print(f"config error: {message}")
     config = {"name": "pnp_cc8_m", **change}
-    with pytest.raises(layout.ConfigError, match=message.replace("(", r"\(")):
-        layout.check_cell(good_array(tmp_path), config)
+    with pytest.raises(tracing.ConfigError, match=message.replace("(", r"\(")):
+        cells.check_cell(good_array(tmp_path), config)
 
 
 def test_config_unparsable(tmp_path):
     print("config that is not TOML")
     path = tmp_path / "layout.toml"
     path.write_text("[[cell]\nname = pnp\n")
-    with pytest.raises(layout.ConfigError, match="cannot parse config"):
-        layout.load_config(path)
+    with pytest.raises(tracing.ConfigError, match="cannot parse config"):
+        configuration.load_config(path)
 
 
 def test_config_shipped():
     print("shipped config loads")
-    names = [cell["name"] for cell in layout.load_config(ROOT / "belcell" / "checks" / "layout.toml")]
+    shipped = ROOT / "belcell" / "checks" / "layout" / "layout.toml"
+    names = [cell["name"] for cell in configuration.load_config(shipped)]
     assert "pnp_cc8_m" in names and "guard_nwell_l" in names
 
 

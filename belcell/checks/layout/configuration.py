@@ -1,0 +1,123 @@
+# Layout check configuration
+
+import tomllib
+from pathlib import Path
+
+from belcell.checks.layout.tracing import DEVICE_KINDS, LAYERS, ConfigError, parse_expression, resolve_layer
+
+SHIPPED = Path(__file__).with_name("layout.toml")
+
+CELL_KEYS = {"name", "group", "ring"}
+DUMMY_KEYS = {"dummy_net", "active_block", "dummy_rings"}
+GROUP_KEYS = {"name", "kind", "nets"} | DUMMY_KEYS
+RING_KEYS = {"name", "layer", "protects", "encloses", "net"}
+
+
+def _expect(condition, message):
+    if not condition:
+        raise ConfigError(message)
+
+
+def _positive_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+
+
+def _positive_integer(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value > 0
+
+
+def _named_entry(cell_name, entry, what, keys, seen):
+    """Check the name and keys of one group or ring; return where it stands, for messages."""
+    _expect(isinstance(entry, dict) and isinstance(entry.get("name"), str),
+            f"cell {cell_name}: a {what} has no name")
+    where = f"cell {cell_name}, {what} {entry['name']}"
+    unknown = set(entry) - keys
+    _expect(not unknown, f"{where}: unknown key {', '.join(sorted(unknown))}")
+    _expect(entry["name"] not in seen, f"{where}: name used twice")
+    seen.add(entry["name"])
+    return where
+
+
+def validate_cell(cell):
+    _expect(isinstance(cell, dict), "every [[cell]] entry must be a table")
+    name = cell.get("name")
+    _expect(isinstance(name, str) and name, "a [[cell]] entry has no name")
+    unknown = set(cell) - CELL_KEYS
+    _expect(not unknown, f"cell {name}: unknown key {', '.join(sorted(unknown))}")
+    groups = cell.get("group", [])
+    rings = cell.get("ring", [])
+    _expect(isinstance(groups, list) and isinstance(rings, list),
+            f"cell {name}: group and ring must be arrays of tables ([[cell.group]], [[cell.ring]])")
+    _expect(groups or rings, f"cell {name}: declares no group and no ring")
+    seen = set()
+
+    # Check matched groups
+    for group in groups:
+        where = _named_entry(name, group, "group", GROUP_KEYS, seen)
+        kind = group.get("kind")
+        _expect(kind in DEVICE_KINDS,
+                f"{where}: unknown device kind {kind!r}; known: {', '.join(sorted(DEVICE_KINDS))}")
+        nets = group.get("nets")
+        _expect(isinstance(nets, list) and len(nets) >= 2
+                and all(isinstance(net, str) and net for net in nets),
+                f"{where}: nets must list at least two net names")
+        _expect(len(set(nets)) == len(nets), f"{where}: a net is listed twice")
+        dummy_keys = DUMMY_KEYS & set(group)
+        if dummy_keys:
+            _expect(dummy_keys == DUMMY_KEYS,
+                    f"{where}: dummy_net, active_block and dummy_rings go together")
+            _expect(isinstance(group["dummy_net"], str) and group["dummy_net"]
+                    and group["dummy_net"] not in nets,
+                    f"{where}: dummy_net must be a net name outside nets")
+            block = group["active_block"]
+            _expect(isinstance(block, list) and len(block) == 2 and all(_positive_integer(n) for n in block),
+                    f"{where}: active_block must be two positive integers [columns, rows]")
+            _expect(_positive_integer(group["dummy_rings"]),
+                    f"{where}: dummy_rings must be a positive integer")
+
+    # Check ring declarations
+    for ring in rings:
+        where = _named_entry(name, ring, "ring", RING_KEYS, seen)
+        _expect(isinstance(ring.get("layer"), str), f"{where}: no layer")
+        try:
+            parse_expression(resolve_layer(ring["layer"]))
+        except ConfigError as error:
+            raise ConfigError(f"{where}: {error}") from None
+        _expect(("protects" in ring) != ("encloses" in ring),
+                f"{where}: give exactly one of protects and encloses")
+        if "net" in ring:
+            _expect(isinstance(ring["net"], str) and ring["net"], f"{where}: net must be a net name")
+        if "protects" in ring:
+            protects = ring["protects"]
+            _expect(isinstance(protects, list) and protects
+                    and all(isinstance(layer, str) for layer in protects),
+                    f"{where}: protects must list layer names")
+            for layer in protects:
+                _expect(layer in LAYERS,
+                        f"{where}: unknown protected layer {layer!r}; known: {', '.join(sorted(LAYERS))}")
+        else:
+            box = ring["encloses"]
+            _expect(isinstance(box, list) and len(box) == 2 and all(_positive_number(v) for v in box),
+                    f"{where}: encloses must be [width_um, height_um]")
+
+
+def load_config(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ConfigError(f"cannot read config {path}: {error.strerror}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"cannot parse config {path}: {error}") from None
+    unknown = set(data) - {"cell"}
+    _expect(not unknown, f"config {path}: unknown key {', '.join(sorted(unknown))}")
+    cells = data.get("cell")
+    _expect(isinstance(cells, list) and cells, f"config {path}: no [[cell]] entries")
+    names = set()
+    for cell in cells:
+        validate_cell(cell)
+        _expect(cell["name"] not in names, f"config {path}: cell {cell['name']} listed twice")
+        names.add(cell["name"])
+    return cells
