@@ -9,12 +9,10 @@ from pathlib import Path
 
 from belcell import kit as kits
 from belcell import sim
+from belcell.primitives import pnp
 from belcell.templates import render
 
 LIMITS = Path("signoff/primitives.limits.toml")
-PNP_CELLS = ("pnp_cc8_s", "pnp_cc8_m", "pnp_cc8_l")
-# the core's 2 uA, and for the small array also the current at the large unit's density
-PNP_CURRENTS = {"pnp_cc8_s": ("2u", "80n"), "pnp_cc8_m": ("2u",), "pnp_cc8_l": ("2u",)}
 PNP_FIGURES = ("dvbe_mv", "vt_ln8_mv", "dvbe_error_pct")
 
 
@@ -53,20 +51,21 @@ def main(argv=None):
 
     kit = kits.load()
     netlists, out = Path(args.netlists), Path(args.out)
-    missing = [cell for cell in PNP_CELLS if not (netlists / f"{cell}.spice").is_file()]
+    missing = [size.name for size in pnp.SIZES
+               if not (netlists / f"{size.name}.spice").is_file()]
     if missing:
         parser.error(f"no extracted netlist of {', '.join(missing)} in {netlists}; "
                      "run signoff extract first")
 
-    # run every point, one ngspice thread per worker
+    # Run every point, one ngspice thread per worker
     corners, temperatures = conditions(args.limits)
-    points = [(cell, current, corner, temp) for cell in PNP_CELLS
-              for current in PNP_CURRENTS[cell] for corner in corners for temp in temperatures]
+    points = [(size.name, current, corner, temp) for size in pnp.SIZES
+              for current in size.currents for corner in corners for temp in temperatures]
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         rows = list(pool.map(lambda point: pnp_point(kit, netlists, out, corners, *point),
                              points))
 
-    # write the table
+    # Write the table
     out.mkdir(parents=True, exist_ok=True)
     table = out / "pnp_cc8.csv"
     with open(table, "w", newline="") as stream:

@@ -10,37 +10,50 @@ class KitError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Kit:
-    name: str
-    root: Path
-    grid_nm: int
-    magic_layers: dict = field(default_factory=dict)
-    gds_layers: dict = field(default_factory=dict)
-    devices: dict = field(default_factory=dict)
+class Rules:
+    """Drawing rules in nm, each named after the kit rule it comes from."""
+
+    grid: int
+    licon: int                 # licon.1
+    mcon: int                  # mcon.1
+    tap_licon_enclosure: int   # licon.7, in one direction
+    via1: int                  # via.1a + 2 * via.4a, the smallest via1 box in Magic
+    via2: int                  # via2.1a + 2 * via2.4, the smallest via2 box in Magic
+    met1_width: int            # met1.1
+    met2_spacing: int          # met2.2
+    met3_width: int            # met3.1
+    met3_spacing: int          # met3.2
+    nwell_width: int           # nwell.1
+    nwell_spacing: int         # nwell.2a
+    nwell_nsd_enclosure: int   # n+ tap inside n-well, Magic's "surround *nsd allnwell"
+
+
+@dataclass(frozen=True)
+class PnpUnit:
+    """One vertical PNP site of the kit's pnp_05v5 device, in nm from its lower left corner.
+
+    The site repeats at its pitch. Its p-tap collector strip is shared with the
+    neighbours, so each grid line carries one strip of 2 x tap_half wide.
+    """
+
+    device: str
+    pitch: int
+    base: tuple                # n-well base (Magic nbase), square, lo and hi
+    emitter: tuple             # p+ emitter
+    emitter_contact: tuple
+    emitter_li: tuple
+    emitter_mcon: tuple
+    emitter_met1: tuple
+    base_ring: tuple           # outer lo and hi of the n-tap base contact ring
+    ring_width: int
+    base_strap: tuple          # met1 band over the bottom side of the base ring
+    base_track: tuple          # met2 band of the base strap
+    tap_half: int
+    tap_contact_half: int
 
     @property
-    def tech_dir(self):
-        return self.root / "libs.tech"
-
-    @property
-    def magicrc(self):
-        return self.tech_dir / "magic" / f"{self.name}.magicrc"
-
-    @property
-    def model_lib(self):
-        return self.tech_dir / "combined" / "sky130.lib.spice"
-
-    @property
-    def ngspice_model_lib(self):
-        return self.tech_dir / "ngspice" / "sky130.lib.spice"
-
-    def check(self):
-        if not self.magicrc.is_file():
-            raise KitError(f"kit {self.name}: no magicrc at {self.magicrc}")
-        return self
-
-    def on_grid(self, value_nm):
-        return value_nm % self.grid_nm == 0
+    def centre(self):
+        return (self.emitter[0] + self.emitter[1]) // 2
 
 
 # Magic layer names of the sky130 tech file
@@ -91,15 +104,97 @@ SKY130_GDS = {
 SKY130_DEVICES = {
     "pnp_3p40": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
     "pnp_0p68": "sky130_fd_pr__pnp_05v5_W0p68L0p68",
-    "nfet_5v": "sky130_fd_pr__nfet_g5v0d10v5",
-    "pfet_5v": "sky130_fd_pr__pfet_g5v0d10v5",
-    "res_xhigh": "sky130_fd_pr__res_xhigh_po",
-    "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
 
+SKY130_RULES = Rules(
+    grid=5,
+    licon=170,
+    mcon=170,
+    tap_licon_enclosure=120,
+    via1=260,
+    via2=280,
+    met1_width=140,
+    met2_spacing=140,
+    met3_width=300,
+    met3_spacing=300,
+    nwell_width=840,
+    nwell_spacing=1270,
+    nwell_nsd_enclosure=180,
+)
+
+# The kit's W3p40L3p40 site is 6.70 um with a 3.40 um square emitter, its
+# W0p68L0p68 site 3.98 um with a 0.68 um one. Magic tells the two apart by
+# emitter area alone, so every layer but the emitter stack is shared.
+SKY130_PNP_UNITS = {
+    "3p40": PnpUnit(
+        device="pnp_3p40",
+        pitch=6700,
+        base=(765, 5935),
+        emitter=(1650, 5050),
+        emitter_contact=(1920, 4780),
+        emitter_li=(1615, 5085),
+        emitter_mcon=(1980, 4720),
+        emitter_met1=(1825, 4875),
+        base_ring=(945, 5755),
+        ring_width=360,
+        base_strap=(905, 1385),
+        base_track=(975, 1295),
+        tap_half=635,
+        tap_contact_half=85,
+    ),
+    "0p68": PnpUnit(
+        device="pnp_0p68",
+        pitch=3980,
+        base=(765, 3215),
+        emitter=(1650, 2330),
+        emitter_contact=(1735, 2245),
+        emitter_li=(1615, 2365),
+        emitter_mcon=(1735, 2245),
+        emitter_met1=(1575, 2405),
+        base_ring=(945, 3035),
+        ring_width=360,
+        base_strap=(905, 1385),
+        base_track=(975, 1295),
+        tap_half=635,
+        tap_contact_half=85,
+    ),
+}
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    root: Path
+    rules: Rules
+    magic_layers: dict = field(default_factory=dict)
+    gds_layers: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
+    pnp_units: dict = field(default_factory=dict)
+
+    @property
+    def grid_nm(self):
+        return self.rules.grid
+
+    @property
+    def magicrc(self):
+        return self.root / "libs.tech" / "magic" / f"{self.name}.magicrc"
+
+    @property
+    def model_lib(self):
+        return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    def check(self):
+        if not self.magicrc.is_file():
+            raise KitError(f"kit {self.name}: no magicrc at {self.magicrc}")
+        return self
+
+    def on_grid(self, value_nm):
+        return value_nm % self.rules.grid == 0
+
+
 KITS = {
-    "sky130A": dict(grid_nm=5, magic_layers=SKY130_MAGIC, gds_layers=SKY130_GDS,
-                    devices=SKY130_DEVICES),
+    "sky130A": dict(rules=SKY130_RULES, magic_layers=SKY130_MAGIC, gds_layers=SKY130_GDS,
+                    devices=SKY130_DEVICES, pnp_units=SKY130_PNP_UNITS),
 }
 
 

@@ -17,7 +17,7 @@ ERROR_MARKERS = (
     "can't",
     "no such",
 )
-# lines Magic prints on every start
+# Lines Magic prints on every start
 HARMLESS = (
     "rlimit_nofile",
     "the following types are not handled by extraction",
@@ -66,7 +66,7 @@ def run(body, run_dir, kit, timeout=600):
     script = run_dir / "script.tcl"
     script.write_text(wrap(body))
 
-    # start Magic in its own folder with the kit's rc file
+    # Start Magic in its own folder with the kit's rc file
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)]
     env = dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name)
     try:

@@ -3,6 +3,7 @@
 import pytest
 
 from belcell import characterize
+from belcell.primitives import pnp
 
 
 def test_missing_netlists_fail(tmp_path, capsys):
@@ -18,8 +19,7 @@ def test_conditions_come_from_the_locked_limits():
     corners, temperatures = characterize.conditions()
     assert corners == {"tt": ("tt", 3.3), "ss": ("ss", 3.0), "ff": ("ff", 3.6)}
     assert temperatures == (-25, 27, 75)
-    points = sum(len(currents) for currents in characterize.PNP_CURRENTS.values())
-    assert set(characterize.PNP_CURRENTS) == set(characterize.PNP_CELLS)
+    points = sum(len(size.currents) for size in pnp.SIZES)
     assert points * len(corners) * len(temperatures) == 36
 
 

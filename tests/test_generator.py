@@ -5,10 +5,10 @@ import re
 import pytest
 
 from belcell import kit as kits
-from belcell import magic
+from belcell import magic, tcl
+from belcell.geometry import Box, GeometryError, Layout
 from belcell.primitives.guard import GuardRing
 from belcell.primitives.pnp import PnpArray
-from belcell.tcl import GeometryError, Layout
 
 
 @pytest.fixture(scope="module")
@@ -61,7 +61,7 @@ def test_tcl_in_magic_units(kit):
     cell = Layout("probe", kit)
     box = cell.rect("met1", 0, 0, 1000, 500)
     cell.port("A", "met1", box)
-    script = cell.tcl("/tmp/probe.gds", "/tmp")
+    script = tcl.script(cell, "/tmp/probe.gds", "/tmp")
     assert "box values 0 0 200 100\npaint metal1" in script
     assert "port make 1" in script
 
@@ -110,6 +110,7 @@ def test_array_needs_a_dummy_ring():
 def test_array_schematic(kit):
     print("render the pnp_cc8_m schematic")
     text = PnpArray("pnp_cc8_m").schematic(kit)
+    print(text)
     devices = [line for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == 25
     assert not any(re.search(r"\bm\s*=", line) for line in devices)
@@ -121,4 +122,77 @@ def test_array_schematic(kit):
 def test_guard_ring_kind():
     print("ask for a guard ring of an unknown kind")
     with pytest.raises(ValueError, match="unknown guard ring kind"):
-        GuardRing("probe", "nokit", 10)
+        GuardRing("probe", "nokit", 10000)
+
+
+def clipped(shapes, layer, window):
+    """Shapes of one layer inside a window, relative to its lower left corner."""
+    found = set()
+    for name, box in shapes:
+        if name != layer:
+            continue
+        x1, y1 = max(box.x1, window.x1), max(box.y1, window.y1)
+        x2, y2 = min(box.x2, window.x2), min(box.y2, window.y2)
+        if x1 < x2 and y1 < y2:
+            found.add((x1 - window.x1, y1 - window.y1, x2 - window.x1, y2 - window.y1))
+    return found
+
+
+@pytest.mark.parametrize("name, unit, rings", [("pnp_cc8_s", "0p68", 1), ("pnp_cc8_m", "3p40", 1),
+                                               ("pnp_cc8_l", "3p40", 2)])
+def test_active_units_are_wired_alike(kit, name, unit, rings):
+    print(f"compare the metal over the nine active units of {name}")
+    array = PnpArray(name, unit=unit, dummy_rings=rings)
+    cell = array.layout(kit)
+    site = kit.pnp_units[unit]
+    seen = {}
+    for column, row, role in array.sites():
+        if role == "D":
+            continue
+        x, y = column * site.pitch, row * site.pitch
+        emitter = Box(x + site.emitter[0], y + site.emitter[0], x + site.emitter[1], y + site.emitter[1])
+        views = tuple(frozenset(clipped(cell.shapes, layer, emitter))
+                      for layer in ("via1", "met2", "via2", "met3"))
+        seen.setdefault(views, []).append(role)
+
+        # Centre one via1 on the emitter
+        (via,) = views[0]
+        assert ((via[0] + via[2]) / 2, (via[1] + via[3]) / 2) == (emitter.width / 2, emitter.height / 2)
+        assert not views[2] and not views[3], f"{role} at {column}, {row} lies under via2 or met3"
+    print(f"  {len(seen)} arrangement over {sum(map(len, seen.values()))} units")
+    assert len(seen) == 1, seen
+
+
+def test_e2_bands_reach_both_sides_alike(kit):
+    print("measure how far the E2 bands of pnp_cc8_m reach past the array on each side")
+    array = PnpArray("pnp_cc8_m")
+    cell = array.layout(kit)
+    site = kit.pnp_units["3p40"]
+    span = array.size * site.pitch
+    for row in (1, 2, 3):
+        y = row * site.pitch + site.centre
+        bands = [box for layer, box in cell.shapes if layer == "met2" and box.y1 < y < box.y2]
+        left = min(box.x1 for box in bands)
+        right = max(box.x2 for box in bands)
+        print(f"  row {row}: {left} to {right} nm")
+        assert left + right == span
+
+
+def test_design_values_keep_the_kit_rules(kit):
+    print("hold the named design values of the arrays and rings to the kit rules")
+    from belcell.primitives import guard, pnp
+
+    rules = kit.rules
+    assert pnp.SPINE_WIDTH >= rules.met3_width and pnp.SPINE_GAP >= rules.met3_spacing
+    assert pnp.BAND_CUT >= rules.met2_spacing
+    assert min(pnp.EMITTER_VIA.values()) >= rules.via1
+    assert min(pnp.BASE_VIA) >= rules.via1
+    assert pnp.DUMMY_TIE >= rules.met1_width
+    assert pnp.TAP_CONTACT_END >= rules.tap_licon_enclosure
+    assert guard.WELL_WIDTH >= rules.nwell_width
+    assert (guard.WELL_WIDTH - guard.TAP_WIDTH) // 2 >= rules.nwell_nsd_enclosure
+    for unit in kit.pnp_units.values():
+        gap = unit.pitch - (unit.base[1] - unit.base[0])
+        print(f"  {unit.device}: bases {gap} nm apart")
+        assert gap >= rules.nwell_spacing
+        assert all(value % rules.grid == 0 for value in (unit.pitch, *unit.base, *unit.emitter))

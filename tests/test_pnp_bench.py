@@ -21,7 +21,7 @@ def hand_vt_ln8_mv(temp):
 
 def bench(temp, corner="tt"):
     return render(BENCH, model_lib=kit.load().model_lib, corner=corner,
-                  netlist=STAND_IN.resolve(), temp=temp, vdd=3.3)
+                  netlist=STAND_IN.resolve(), cell="pnp_cc8_m", current="2u", temp=temp, vdd=3.3)
 
 
 @pytest.fixture(scope="module")
@@ -42,6 +42,7 @@ def test_render_fills_the_bench():
     print("render the bench")
     deck = bench(75, corner="ss")
     assert deck.startswith("*")
+    assert deck.startswith("* pnp_cc8_m 1:8 ratio testbench\n")
     assert f".lib {kit.load().model_lib} ss\n" in deck
     assert f".include {STAND_IN.resolve()}\n" in deck
     assert ".temp 75\n" in deck
@@ -51,20 +52,27 @@ def test_render_fills_the_bench():
 
 def test_render_takes_another_cell_name():
     print("render the bench for a renamed cell")
-    deck = render(BENCH, model_lib="m.lib", corner="tt", netlist="n.spice", temp=27,
-                  cell="pnp_cc8_m_alt")
+    deck = render(BENCH, model_lib="m.lib", corner="tt", netlist="n.spice", temp=27, vdd=3.3,
+                  cell="pnp_cc8_m_alt", current="80n")
+    assert deck.startswith("* pnp_cc8_m_alt 1:8 ratio testbench\n")
     assert "Xdut E1 E2 B C pnp_cc8_m_alt\n" in deck
+    assert "IE1 vdd E1 DC 80n\n" in deck
 
 
-def test_render_missing_variable_fails():
-    print("render without a netlist")
+@pytest.mark.parametrize("left_out", ["netlist", "cell", "current", "temp", "vdd"])
+def test_render_missing_variable_fails(left_out):
+    print(f"render without {left_out}")
+    given = dict(model_lib="m.lib", corner="tt", netlist="n.spice", cell="pnp_cc8_m",
+                 current="2u", temp=None, vdd=None)
+    del given[left_out]
     with pytest.raises(jinja2.UndefinedError):
-        render(BENCH, model_lib="m.lib", corner="tt")
+        render(BENCH, **given)
 
 
 def test_render_for_signoff_leaves_temperature_and_supply_open():
     print("render the signoff deck, which takes both from the corner")
-    deck = render(BENCH, model_lib="m.lib", corner="tt", netlist="n.spice")
+    deck = render(BENCH, model_lib="m.lib", corner="tt", netlist="n.spice", cell="pnp_cc8_m",
+                  current="2u", temp=None, vdd=None)
     assert ".temp" not in deck
     assert ".param vdd" not in deck
     assert "VDD vdd 0 {vdd}\n" in deck

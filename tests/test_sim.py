@@ -209,7 +209,7 @@ print done
 
 
 def test_cpu_time_is_the_run_alone(tmp_path):
-    # time one run against the process's own child usage
+    # Time one run against the process's own child usage
     print("time one busy run alone")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     alone = sim.run(BUSY, tmp_path / "alone", required=["done"])
@@ -219,7 +219,7 @@ def test_cpu_time_is_the_run_alone(tmp_path):
     assert alone.cpu_s > 0.05
     assert alone.cpu_s == pytest.approx(measured, rel=0.1, abs=0.02)
 
-    # two runs at once must each report about one run, not both
+    # Check that two runs at once each report about one run, not both
     print("time two busy runs side by side")
     with ThreadPoolExecutor(max_workers=2) as pool:
         pair = list(pool.map(lambda n: sim.run(BUSY, tmp_path / f"pair{n}", required=["done"]),

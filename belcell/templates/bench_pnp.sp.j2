@@ -1,21 +1,21 @@
-* pnp_cc8_m 1:8 ratio testbench
+* {{ cell }} 1:8 ratio testbench
 .lib {{ model_lib }} {{ corner }}
 .include {{ netlist }}
-{% if temp is defined %}
+{% if temp is not none %}
 .temp {{ temp }}
 {% endif %}
-{% if vdd is defined %}
+{% if vdd is not none %}
 .param vdd={{ vdd }}
 {% endif %}
 
 * equal emitter currents from the supply, bases and collectors grounded
 VDD vdd 0 {vdd}
-IE1 vdd E1 DC {{ current | default('2u') }}
-IE2 vdd E2 DC {{ current | default('2u') }}
+IE1 vdd E1 DC {{ current }}
+IE2 vdd E2 DC {{ current }}
 VB B 0 DC 0
 VC C 0 DC 0
 
-Xdut E1 E2 B C {{ cell | default("pnp_cc8_m") }}
+Xdut E1 E2 B C {{ cell }}
 
 * thermal voltage at the circuit temperature
 BVT vt 0 V = 8.617333262e-5*(temper+273.15)

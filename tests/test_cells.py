@@ -1,0 +1,41 @@
+# Cell declarations
+
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from belcell import kit as kits
+from belcell.primitives import CELLS
+from belcell.primitives.base import Primitive
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_declarations_match_signoff_and_layout_check():
+    print("compare the declared cells with signoff/primitives.toml and the layout check's list")
+    signoff = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    checked = tomllib.loads((ROOT / "belcell" / "checks" / "layout" / "layout.toml").read_text())
+    declared = list(CELLS)
+    print(f"  {len(declared)} declared: {' '.join(declared)}")
+    assert sorted(signoff["library"]["cells"]) == sorted(declared)
+    assert sorted(cell["name"] for cell in checked["cell"]) == sorted(declared)
+
+
+def test_one_size_feeds_the_signoff_bench():
+    print("find the size whose bench deck signoff runs")
+    judged = [size.name for size in CELLS.values() if size.signoff]
+    assert judged == ["pnp_cc8_m"]
+    assert CELLS["pnp_cc8_m"].currents[0] == "2u"
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_every_cell_has_the_primitive_shape(name):
+    print(f"make {name} and check its ports against its drawing")
+    kit = kits.load()
+    cell = CELLS[name].make()
+    assert isinstance(cell, Primitive)
+    assert cell.name == name
+    layout = cell.layout(kit)
+    assert [port.name for port in layout.ports] == list(cell.ports)
+    assert f".subckt {name} {' '.join(cell.ports)}" in cell.schematic(kit)
