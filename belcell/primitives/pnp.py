@@ -22,9 +22,10 @@ class PnpArray(Primitive):
 
     Every active unit carries the same via1 in the middle of its emitter and
     lies under the same met2 band. E2 leaves on those bands to met3 spines at
-    both sides. Q1's band is cut free of its neighbours and rises at both ends,
-    over the collector lines beside it, on two met3 risers to E1. B and every
-    dummy emitter share the base straps, and C is the collector grid, whose
+    both sides, which a bar below the array joins. Q1's band is cut free of its
+    neighbours and rises at both ends, over the collector lines beside it, on
+    two met3 risers to a bar above the array. B and every dummy emitter share
+    the base straps and their own spines and bar. C is the collector grid, whose
     outer loop is the guard ring.
     """
 
@@ -128,13 +129,17 @@ class PnpArray(Primitive):
         centre = self.size // 2
         lo, hi = -half, span + half
 
-        # Place the spines, E2 inside B, mirrored about the array
-        e2_left = Box(lo - ARRAY_GAP - SPINE_WIDTH, lo, lo - ARRAY_GAP, hi)
-        b_left = e2_left.moved(-SPINE_WIDTH - SPINE_GAP, 0)
-        e2_right = e2_left.moved(span + 2 * half + 2 * ARRAY_GAP + SPINE_WIDTH, 0)
-        b_right = e2_right.moved(SPINE_WIDTH + SPINE_GAP, 0)
-        for spine in (e2_left, b_left, e2_right, b_right):
-            cell.paint("met3", spine)
+        # Place the spines, E2 inside B, mirrored about the array and joined by bars below it
+        e2_bar = Box(lo - ARRAY_GAP - SPINE_WIDTH, lo - ARRAY_GAP - SPINE_WIDTH,
+                     hi + ARRAY_GAP + SPINE_WIDTH, lo - ARRAY_GAP)
+        b_bar = Box(e2_bar.x1 - SPINE_WIDTH - SPINE_GAP, e2_bar.y1 - SPINE_WIDTH - SPINE_GAP,
+                    e2_bar.x2 + SPINE_WIDTH + SPINE_GAP, e2_bar.y1 - SPINE_GAP)
+        e2_left = Box(e2_bar.x1, e2_bar.y1, e2_bar.x1 + SPINE_WIDTH, hi)
+        e2_right = Box(e2_bar.x2 - SPINE_WIDTH, e2_bar.y1, e2_bar.x2, hi)
+        b_left = Box(b_bar.x1, b_bar.y1, b_bar.x1 + SPINE_WIDTH, hi)
+        b_right = Box(b_bar.x2 - SPINE_WIDTH, b_bar.y1, b_bar.x2, hi)
+        for shape in (e2_bar, b_bar, e2_left, e2_right, b_left, b_right):
+            cell.paint("met3", shape)
 
         def drop(spine, y1, y2):
             cell.rect("via2", spine.x1 + 150, y1, spine.x2 - 150, y2)
@@ -179,8 +184,9 @@ class PnpArray(Primitive):
             cell.port("E1", "met3", Box(left - SPINE_WIDTH // 2, bar, right + SPINE_WIDTH // 2,
                                         bar + SPINE_WIDTH))
 
-        cell.port("B", "met3", Box(b_left.x1, lo, b_left.x2, lo + 1000))
-        cell.port("E2", "met3", Box(e2_left.x1, lo, e2_left.x2, lo + 1000))
+        middle = span // 2
+        cell.port("E2", "met3", Box(middle - 500, e2_bar.y1, middle + 500, e2_bar.y2))
+        cell.port("B", "met3", Box(middle - 500, b_bar.y1, middle + 500, b_bar.y2))
 
     def _via2(self, cell):
         return max(self.via, cell.kit.rules.via2)

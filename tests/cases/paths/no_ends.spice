@@ -1,0 +1,4 @@
+* A netlist cut short before its .ends
+.subckt no_ends E1 B C
+R1 E1 E1__t1 10
+X1 C B E1__t1 sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -1,0 +1,5 @@
+* A resistor with a multiplier that is not read
+.subckt resistor_parameter E1 B C
+R1 E1 E1__t1 10 m=2
+X1 C B E1__t1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+.ends resistor_parameter

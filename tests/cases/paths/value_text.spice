@@ -1,0 +1,5 @@
+* A resistor value that is a word
+.subckt value_text E1 B C
+R1 E1 E1__t1 ten
+X1 C B E1__t1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+.ends value_text
