@@ -9,9 +9,9 @@ Findings, and the plan was changed as each finding states. This page keeps the
 project's own account of those findings and, for each one, the test or run that
 covers it.
 
-The project is at its first issue. Only the 1:8 common-centroid PNP array
-(pnp_cc8_s, pnp_cc8_m and pnp_cc8_l), the guard rings, the layout check and the
-pnp bench with its row pnp_ratio exist. Nothing of the reference pair or the
+Only the 1:8 common-centroid PNP array (pnp_cc8_s, pnp_cc8_m and pnp_cc8_l),
+the guard rings, the layout check and the pnp bench with its rows pnp_ratio and
+pnp_ratio_spread exist. Nothing of the reference pair or the
 converter exists yet. A test marked "not yet written"
 below covers nothing today, and the part named with it is the one that will
 write it.

@@ -9,7 +9,41 @@ make          # build every layout, schematic and testbench from source into bui
 make test     # unit tests, the layout check and every signoff configuration
 ```
 
-`.ci/run` installs the Python and system packages that these use and then runs `make test`. `make characterize` runs the testbenches on the extracted cells over every corner and temperature, outside CI.
+`.ci/run` installs the Python and system packages that these use and then runs `make test`.
+
+## Building one cell
+
+```
+python3 -m belcell.build pnp_cc8_m
+```
+
+writes build/tcl/pnp_cc8_m.tcl (the Magic script), build/mag/pnp_cc8_m.mag, build/gds/pnp_cc8_m.gds and build/spice/pnp_cc8_m.spice (the schematic, written apart from the layout). `python3 -m belcell.build` with no name builds every cell and the signoff benches. Each cell is declared once, with its parameters and bench currents, in the SIZES list of its primitive's module, and the build, the characterisation and the benches read that list.
+
+## Using a primitive from Python
+
+Every primitive has a name, its ports, a `layout(kit)` method that returns the drawn cell and a `schematic(kit)` method that returns its SPICE subcircuit. Sizes are in nm.
+
+```python
+from belcell import kit, tcl
+from belcell.primitives.guard import GuardRing
+
+sky130 = kit.load("sky130A")
+ring = GuardRing("my_ring", "ptap", opening=15000)
+layout = ring.layout(sky130)
+script = tcl.script(layout, gds_path="/tmp/my_ring.gds", mag_dir="/tmp")
+```
+
+Run the script with `belcell.magic.run(script, run_dir, sky130)`, which fails on any Magic or Tcl error. The kit's layer names, drawing rules (each named after its kit rule) and PNP unit geometry are in belcell/kit.py, and the shared drawing routines (boxes, rings, tap rings, contact strips and via stacks) in belcell/geometry.py.
+
+## Running signoff
+
+```
+signoff run signoff/primitives.toml
+```
+
+judges what `make` built: DRC, LVS, R+C extraction (parasitics = "rc" on every cell) and the rows of the specification on the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, each of which stands in signoff/pending with its reason. The specification is locked under signoff/*.limits.toml, copied unchanged from the project's shared specification. `signoff extract signoff/primitives.toml pnp_cc8_m` writes the extracted netlist to build/extracted/.
+
+`make characterize` runs the pnp bench on the extracted arrays over every corner and temperature of the locked limits, outside CI. `python3 -m belcell.paths build/extracted/pnp_cc8_m.spice --port E1 --port E2` gives the wiring resistance from each emitter port to its devices.
 
 ## What you need
 
@@ -22,10 +56,6 @@ make test     # unit tests, the layout check and every signoff configuration
 | the sky130A kit under `$PDK_ROOT` | devices, rules and models |
 | `signoff` | the project's sign-off |
 
-`signoff` judges what belcell builds. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, each of which stands in `signoff/pending` with its reason. The specification is locked under `signoff/*.limits.toml`, copied unchanged from the project's shared specification.
-
-`signoff run signoff/primitives.toml` ends in `SIGNOFF OPEN` today. Beside the primitives that are not built yet, the LVS items of the six guard rings stay open with a reason that starts with `tool:`, because signoff's LVS refuses a schematic without a device and a bare ring has none. The layout check stands in for them.
-
 ## Cells
 
 | Cell | What it is | Ports |
@@ -36,18 +66,24 @@ make test     # unit tests, the layout check and every signoff configuration
 | guard_ptap_s/m/l | p-tap guard ring around a 10, 20 or 40 µm square opening | VSS |
 | guard_nwell_s/m/l | n-well guard ring with an n-tap around a 10, 20 or 40 µm square opening | VDD |
 
-In the PNP arrays Q1 (port E1) is the centre unit of a 3 x 3 block and Q2 (port E2) is the eight units around it. Every base and every dummy emitter is on B. The shared p-tap grid between the units is the collector, and its outer loop is the guard ring and the substrate tie (port C). Each unit is painted to the geometry of the kit's pnp_05v5 device, so Magic extracts it as `sky130_fd_pr__pnp_05v5_W3p40L3p40` (or `_W0p68L0p68`) from its emitter area.
+In the PNP arrays Q1 (port E1) is the centre unit of a 3 x 3 block and Q2 (port E2) is the eight units around it. Every active unit has the same via in the middle of its emitter under the same met2 band, so Q1 and Q2 see alike wiring. Every base and every dummy emitter is on B. The shared p-tap grid between the units is the collector, and its outer loop is the guard ring and the substrate tie (port C). Each unit is painted to the geometry of the kit's pnp_05v5 device, so Magic extracts it as `sky130_fd_pr__pnp_05v5_W3p40L3p40` (or `_W0p68L0p68`) from its emitter area. doc/pnp_cc8.rst is the arrays' report.
 
 ## Layout check
 
 `make check-layout` reads each GDS with KLayout's Python module, apart from the generator. It traces the emitters to their port labels, confirms that the centroids of Q1's and Q2's emitters coincide within 0.01 µm, that every dummy site of each ring is filled, and that every guard ring is a closed loop around what it protects. It names each group and ring that it checked.
 
+## Open items
+
+`signoff run signoff/primitives.toml` ends in `SIGNOFF OPEN` today. Beside the primitives that are not built yet, the LVS items of the six guard rings stay open with a reason that starts with `tool:`, because signoff's LVS refuses a schematic without a device and a bare guard ring has none. The layout check stands in for them. signoff/pending lists every open item, and CI prints it.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| belcell/ | kit facts, the Tcl writer, the Magic and ngspice runners, primitives, checks |
+| belcell/ | kit facts, geometry, the Tcl writer, the Magic and ngspice runners, the build, characterisation and path resistances |
+| belcell/primitives/ | the primitives and their declared sizes |
+| belcell/checks/layout/ | the layout check and its list of cells |
 | belcell/templates/ | Jinja2 templates of schematics and testbenches |
 | signoff/ | signoff configurations, the locked limits and the list of open items |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
-| doc/ | the design review table, the cell reports (doc/pnp_cc8.rst) and study reports |
+| doc/ | the design review table, the cell reports (doc/pnp_cc8.rst) and study decks under doc/review/ |
