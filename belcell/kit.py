@@ -45,11 +45,11 @@ class PnpUnit:
     emitter_mcon: tuple
     emitter_met1: tuple
     base_ring: tuple           # outer lo and hi of the n-tap base contact ring
-    ring_width: int
-    base_strap: tuple          # met1 band over the bottom side of the base ring
-    base_track: tuple          # met2 band of the base strap
-    tap_half: int
-    tap_contact_half: int
+    ring_width: int = 360
+    base_strap: tuple = (905, 1385)    # met1 band over the bottom side of the base ring
+    base_track: tuple = (975, 1295)    # met2 band of the base strap
+    tap_half: int = 635
+    tap_contact_half: int = 85
 
     @property
     def centre(self):
@@ -124,7 +124,7 @@ SKY130_RULES = Rules(
 
 # The kit's W3p40L3p40 site is 6.70 um with a 3.40 um square emitter, its
 # W0p68L0p68 site 3.98 um with a 0.68 um one. Magic tells the two apart by
-# emitter area alone, so every layer but the emitter stack is shared.
+# emitter area alone, and both share the base ring, straps and collector strip.
 SKY130_PNP_UNITS = {
     "3p40": PnpUnit(
         device="pnp_3p40",
@@ -136,11 +136,6 @@ SKY130_PNP_UNITS = {
         emitter_mcon=(1980, 4720),
         emitter_met1=(1825, 4875),
         base_ring=(945, 5755),
-        ring_width=360,
-        base_strap=(905, 1385),
-        base_track=(975, 1295),
-        tap_half=635,
-        tap_contact_half=85,
     ),
     "0p68": PnpUnit(
         device="pnp_0p68",
@@ -152,11 +147,6 @@ SKY130_PNP_UNITS = {
         emitter_mcon=(1735, 2245),
         emitter_met1=(1575, 2405),
         base_ring=(945, 3035),
-        ring_width=360,
-        base_strap=(905, 1385),
-        base_track=(975, 1295),
-        tap_half=635,
-        tap_contact_half=85,
     ),
 }
 
