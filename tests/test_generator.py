@@ -7,6 +7,7 @@ import pytest
 from belcell import kit as kits
 from belcell import magic, tcl
 from belcell.geometry import Box, GeometryError, Layout
+from belcell.primitives import guard, pnp
 from belcell.primitives.guard import GuardRing
 from belcell.primitives.pnp import PnpArray
 
@@ -180,10 +181,9 @@ def test_e2_bands_reach_both_sides_alike(kit):
 
 def test_design_values_keep_the_kit_rules(kit):
     print("hold the named design values of the arrays and rings to the kit rules")
-    from belcell.primitives import guard, pnp
-
     rules = kit.rules
     assert pnp.SPINE_WIDTH >= rules.met3_width and pnp.SPINE_GAP >= rules.met3_spacing
+    assert pnp.SPINE_VIA >= rules.via2 and pnp.SPINE_VIA <= pnp.SPINE_WIDTH
     assert pnp.BAND_CUT >= rules.met2_spacing
     assert min(pnp.EMITTER_VIA.values()) >= rules.via1
     assert min(pnp.BASE_VIA) >= rules.via1

@@ -11,6 +11,9 @@ BAND_CUT = 300
 VIA2_OVERHANG = 100
 BASE_VIA = (400, 280)
 DUMMY_TIE = 300
+TIE_OVERLAP = 10
+SPINE_VIA = 300
+LABEL_WIDTH = 1000
 TAP_CONTACT_END = 200
 
 # Emitter via box, also the width of the met2 band through each row
@@ -95,8 +98,8 @@ class PnpArray(Primitive):
 
         if role == "D":
             # Tie the dummy emitter to its base in met1
-            cell.rect("met1", x + centre - DUMMY_TIE // 2, y + unit.base_strap[1] - 10,
-                      x + centre + DUMMY_TIE // 2, y + unit.emitter_met1[0] + 10)
+            cell.rect("met1", x + centre - DUMMY_TIE // 2, y + unit.base_strap[1] - TIE_OVERLAP,
+                      x + centre + DUMMY_TIE // 2, y + unit.emitter_met1[0] + TIE_OVERLAP)
         else:
             via_stack(cell, x + centre, y + centre, self.via, ("via1",))
 
@@ -142,7 +145,8 @@ class PnpArray(Primitive):
             cell.paint("met3", shape)
 
         def drop(spine, y1, y2):
-            cell.rect("via2", spine.x1 + 150, y1, spine.x2 - 150, y2)
+            inset = (spine.width - SPINE_VIA) // 2
+            cell.rect("via2", spine.x1 + inset, y1, spine.x2 - inset, y2)
 
         for row in range(self.size):
             y = row * pitch
@@ -185,8 +189,9 @@ class PnpArray(Primitive):
                                         bar + SPINE_WIDTH))
 
         middle = span // 2
-        cell.port("E2", "met3", Box(middle - 500, e2_bar.y1, middle + 500, e2_bar.y2))
-        cell.port("B", "met3", Box(middle - 500, b_bar.y1, middle + 500, b_bar.y2))
+        half_label = LABEL_WIDTH // 2
+        cell.port("E2", "met3", Box(middle - half_label, e2_bar.y1, middle + half_label, e2_bar.y2))
+        cell.port("B", "met3", Box(middle - half_label, b_bar.y1, middle + half_label, b_bar.y2))
 
     def _via2(self, cell):
         return max(self.via, cell.kit.rules.via2)
