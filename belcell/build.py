@@ -6,8 +6,7 @@ from pathlib import Path
 
 from belcell import kit as kits
 from belcell import magic, tcl
-from belcell.primitives import CELLS
-from belcell.templates import render
+from belcell.primitives import CELLS, MODULES
 
 
 def build_cell(size, out, kit):
@@ -33,11 +32,14 @@ def build_benches(out, kit):
     """Render the signoff decks; signoff swaps in its own models, corner and netlists."""
     folder = out / "benches"
     folder.mkdir(parents=True, exist_ok=True)
-    judged = next(size for size in CELLS.values() if size.signoff)
-    deck = render("bench_pnp.sp.j2", model_lib=kit.model_lib, corner="tt",
-                  netlist=(out / "spice" / f"{judged.name}.spice").resolve(),
-                  cell=judged.name, current=judged.currents[0], temp=None, vdd=None)
-    (folder / "pnp.sp").write_text(deck)
+    for module in MODULES:
+        if not hasattr(module, "BENCH"):
+            continue
+        judged = [size for size in module.SIZES if size.signoff]
+        if len(judged) != 1:
+            raise ValueError(f"bench {module.BENCH}: {len(judged)} sizes marked for signoff, need 1")
+        netlist = out / "spice" / f"{judged[0].name}.spice"
+        (folder / f"{module.BENCH}.sp").write_text(module.bench_deck(judged[0], kit, netlist))
 
 
 def main(argv=None):

@@ -9,8 +9,7 @@ from pathlib import Path
 
 from belcell import kit as kits
 from belcell import sim
-from belcell.primitives import pnp
-from belcell.templates import render
+from belcell.primitives import CELLS, pnp
 
 LIMITS = Path("signoff/primitives.limits.toml")
 PNP_FIGURES = ("dvbe_mv", "vt_ln8_mv", "dvbe_error_pct")
@@ -30,9 +29,8 @@ def conditions(limits=LIMITS):
 
 def pnp_point(kit, netlists, out, corners, cell, current, corner, temp):
     process, vdd = corners[corner]
-    deck = render("bench_pnp.sp.j2", model_lib=kit.model_lib, corner=process,
-                  netlist=(netlists / f"{cell}.spice").resolve(), cell=cell,
-                  temp=temp, vdd=vdd, current=current)
+    deck = pnp.bench_deck(CELLS[cell], kit, netlists / f"{cell}.spice", corner=process,
+                          temp=temp, vdd=vdd, current=current)
     result = sim.run(deck, out / "pnp" / f"{cell}_{current}_{corner}_{temp}",
                      required=PNP_FIGURES)
     return {"cell": cell, "current": current, "corner": corner, "temp": temp,

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from belcell import kit as kits
-from belcell.primitives import CELLS
+from belcell.primitives import CELLS, MODULES
 from belcell.primitives.base import Primitive
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,11 +22,19 @@ def test_declarations_match_signoff_and_layout_check():
     assert sorted(cell["name"] for cell in checked["cell"]) == sorted(declared)
 
 
-def test_one_size_feeds_the_signoff_bench():
-    print("find the size whose bench deck signoff runs")
-    judged = [size.name for size in CELLS.values() if size.signoff]
-    assert judged == ["pnp_cc8_m"]
-    assert CELLS["pnp_cc8_m"].currents[0] == "2u"
+def test_one_size_feeds_each_signoff_bench():
+    print("find the size whose bench deck signoff runs, one for each bench")
+    signoff = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    benches = {bench["name"] for bench in signoff["bench"]}
+    for module in MODULES:
+        judged = [size.name for size in module.SIZES if size.signoff]
+        if hasattr(module, "BENCH"):
+            print(f"  {module.BENCH}: {' '.join(judged)}")
+            assert len(judged) == 1
+            assert module.BENCH in benches
+        else:
+            assert judged == []
+    assert CELLS["pnp_cc8_m"].signoff and CELLS["pnp_cc8_m"].currents[0] == "2u"
 
 
 @pytest.mark.parametrize("name", list(CELLS))

@@ -2,4 +2,7 @@
 
 from belcell.primitives import guard, pnp
 
-CELLS = {size.name: size for module in (pnp, guard) for size in module.SIZES}
+# Modules that declare SIZES, and BENCH with bench_deck() where a row judges them
+MODULES = (pnp, guard)
+
+CELLS = {size.name: size for module in MODULES for size in module.SIZES}

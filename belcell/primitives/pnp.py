@@ -1,5 +1,7 @@
 # Common-centroid 1:8 PNP array
 
+from pathlib import Path
+
 from belcell.geometry import Box, Layout, contact_strip, ring, tap_ring, via_stack
 from belcell.primitives.base import Primitive, Size
 from belcell.templates import render
@@ -204,6 +206,16 @@ class PnpArray(Primitive):
         model = kit.devices[kit.pnp_units[self.unit_name].device]
         return render("pnp_cc8.spice.j2", cell=self.name, ports=self.ports,
                       model=model, devices=devices)
+
+
+BENCH = "pnp"
+
+
+def bench_deck(size, kit, netlist, corner="tt", temp=None, vdd=None, current=None):
+    """The 1:8 ratio testbench of one size; signoff swaps in its own models and corner."""
+    return render("bench_pnp.sp.j2", model_lib=kit.model_lib, corner=corner,
+                  netlist=Path(netlist).resolve(), cell=size.name,
+                  current=current or size.currents[0], temp=temp, vdd=vdd)
 
 
 SIZES = (
