@@ -26,6 +26,17 @@ class Rules:
     nwell_width: int           # nwell.1
     nwell_spacing: int         # nwell.2a
     nwell_nsd_enclosure: int   # n+ tap inside n-well, Magic's "surround *nsd allnwell"
+    mv_gate_length: int        # poly.13, the shortest 5 V PMOS gate
+    mv_diff_width: int         # difftap.14
+    mv_nwell_enclosure: int    # difftap.17 and difftap.19, 5 V diffusion and tap inside n-well
+    gate_extension: int        # poly.8
+    diff_extension: int        # poly.7
+    licon_gate_spacing: int    # licon.11
+    diff_contact_enclosure: int    # licon.5c, in one direction
+    poly_contact_enclosure: int    # licon.8a, in one direction
+    poly_contact_diff_spacing: int  # licon.9 + psdm.5a, poly contact to p+ diffusion
+    li_contact_enclosure: int  # li.5, in one direction
+    mcon_met1_enclosure: int   # met1.5, in one direction
 
 
 @dataclass(frozen=True)
@@ -74,6 +85,12 @@ SKY130_MAGIC = {
     "met2": "metal2",
     "via2": "via2",
     "met3": "metal3",
+    "poly": "poly",
+    "poly_contact": "polycont",
+    "mvpdiff": "mvpdiff",
+    "mvpdiff_contact": "mvpdiffc",
+    "mvntap": "mvnsubdiff",
+    "mvntap_contact": "mvnsubdiffcont",
 }
 
 # GDS layer and datatype pairs as Magic writes them
@@ -99,11 +116,15 @@ SKY130_GDS = {
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
     "pnp_marker": (82, 44),
+    "poly": (66, 20),
+    "npc": (95, 20),
+    "hvi": (75, 20),
 }
 
 SKY130_DEVICES = {
     "pnp_3p40": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
     "pnp_0p68": "sky130_fd_pr__pnp_05v5_W0p68L0p68",
+    "pfet_5v": "sky130_fd_pr__pfet_g5v0d10v5",
 }
 
 SKY130_RULES = Rules(
@@ -120,6 +141,17 @@ SKY130_RULES = Rules(
     nwell_width=840,
     nwell_spacing=1270,
     nwell_nsd_enclosure=180,
+    mv_gate_length=500,
+    mv_diff_width=290,
+    mv_nwell_enclosure=330,
+    gate_extension=130,
+    diff_extension=250,
+    licon_gate_spacing=55,
+    diff_contact_enclosure=60,
+    poly_contact_enclosure=80,
+    poly_contact_diff_spacing=235,
+    li_contact_enclosure=80,
+    mcon_met1_enclosure=60,
 )
 
 # The kit's W3p40L3p40 site is 6.70 um with a 3.40 um square emitter, its
