@@ -26,6 +26,9 @@ class Rules:
     nwell_width: int           # nwell.1
     nwell_spacing: int         # nwell.2a
     nwell_nsd_enclosure: int   # n+ tap inside n-well, Magic's "surround *nsd allnwell"
+    res_head_length: int       # licon.1c + li.5, Magic's "extend xpc/a uhrpoly"
+    res_spacing: int           # poly.9, the bar gap of the kit's own resistor generator
+    res_diff_spacing: int      # poly.9, precision resistor to diffusion
 
 
 @dataclass(frozen=True)
@@ -56,6 +59,20 @@ class PnpUnit:
         return (self.emitter[0] + self.emitter[1]) // 2
 
 
+@dataclass(frozen=True)
+class ResistorBar:
+    """One poly resistor device of fixed width, painted as a body with a contact head at each end.
+
+    Magic extracts l as the drawn body length plus extracted_extra, and picks
+    the device by the body width.
+    """
+
+    device: str
+    width: int
+    extracted_extra: int
+    head_inset: int = 90       # mcon area inside the head, each side
+
+
 # Magic layer names of the sky130 tech file
 SKY130_MAGIC = {
     "pwell": "pwell",
@@ -74,6 +91,8 @@ SKY130_MAGIC = {
     "met2": "metal2",
     "via2": "via2",
     "met3": "metal3",
+    "res_xhigh": "uhrpoly",
+    "res_head": "xpc",
 }
 
 # GDS layer and datatype pairs as Magic writes them
@@ -99,11 +118,16 @@ SKY130_GDS = {
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
     "pnp_marker": (82, 44),
+    "poly": (66, 20),
+    "poly_res_marker": (66, 13),
+    "urpm": (79, 20),
+    "npc": (95, 20),
 }
 
 SKY130_DEVICES = {
     "pnp_3p40": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
     "pnp_0p68": "sky130_fd_pr__pnp_05v5_W0p68L0p68",
+    "res_xhigh_5p73": "sky130_fd_pr__res_xhigh_po_5p73",
 }
 
 SKY130_RULES = Rules(
@@ -120,6 +144,9 @@ SKY130_RULES = Rules(
     nwell_width=840,
     nwell_spacing=1270,
     nwell_nsd_enclosure=180,
+    res_head_length=2160,
+    res_spacing=480,
+    res_diff_spacing=480,
 )
 
 # The kit's W3p40L3p40 site is 6.70 um with a 3.40 um square emitter, its
@@ -151,6 +178,12 @@ SKY130_PNP_UNITS = {
 }
 
 
+# Every timing resistor is built from the 5.73 um res_xhigh_po (design review, case 11)
+SKY130_RESISTOR_BARS = {
+    "xhigh_5p73": ResistorBar(device="res_xhigh_5p73", width=5730, extracted_extra=160),
+}
+
+
 @dataclass(frozen=True)
 class Kit:
     name: str
@@ -160,6 +193,7 @@ class Kit:
     gds_layers: dict = field(default_factory=dict)
     devices: dict = field(default_factory=dict)
     pnp_units: dict = field(default_factory=dict)
+    resistor_bars: dict = field(default_factory=dict)
 
     @property
     def grid_nm(self):
@@ -184,7 +218,8 @@ class Kit:
 
 KITS = {
     "sky130A": dict(rules=SKY130_RULES, magic_layers=SKY130_MAGIC, gds_layers=SKY130_GDS,
-                    devices=SKY130_DEVICES, pnp_units=SKY130_PNP_UNITS),
+                    devices=SKY130_DEVICES, pnp_units=SKY130_PNP_UNITS,
+                    resistor_bars=SKY130_RESISTOR_BARS),
 }
 
 
