@@ -1,8 +1,9 @@
 # Primitive cells
 
-from belcell.primitives import diffpair, guard, pnp
+from belcell.primitives import diffpair, guard, ladder, pnp
 
 # Modules that declare SIZES, and BENCH with bench_deck() where a row judges them
-MODULES = (pnp, guard, diffpair)
+MODULES = (pnp, guard, diffpair, ladder)
+
 
 CELLS = {size.name: size for module in MODULES for size in module.SIZES}
