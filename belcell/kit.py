@@ -26,6 +26,13 @@ class Rules:
     nwell_width: int           # nwell.1
     nwell_spacing: int         # nwell.2a
     nwell_nsd_enclosure: int   # n+ tap inside n-well, Magic's "surround *nsd allnwell"
+    mim_width: int             # capm.1
+    mim_spacing: int           # capm.2a
+    mim_met3_enclosure: int    # capm.3
+    mim_contact_enclosure: int # capm.4 - via3.4, Magic's "surround *mimcc *mimcap"
+    mim_via3_spacing: int      # capm.5 - via3.4, Magic's "spacing *mimcap via3/m3"
+    via3: int                  # via3.1 + 2 * via3.4, the smallest via3 box in Magic
+    met4_wide_spacing: int     # met4.5b, beside metal4 wider than 3 um
 
 
 @dataclass(frozen=True)
@@ -74,6 +81,10 @@ SKY130_MAGIC = {
     "met2": "metal2",
     "via2": "via2",
     "met3": "metal3",
+    "mim": "mimcap",
+    "mim_contact": "mimcc",
+    "via3": "via3",
+    "met4": "metal4",
 }
 
 # GDS layer and datatype pairs as Magic writes them
@@ -99,11 +110,17 @@ SKY130_GDS = {
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
     "pnp_marker": (82, 44),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "capm": (89, 44),
 }
 
 SKY130_DEVICES = {
     "pnp_3p40": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
     "pnp_0p68": "sky130_fd_pr__pnp_05v5_W0p68L0p68",
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
 
 SKY130_RULES = Rules(
@@ -120,6 +137,13 @@ SKY130_RULES = Rules(
     nwell_width=840,
     nwell_spacing=1270,
     nwell_nsd_enclosure=180,
+    mim_width=1000,
+    mim_spacing=840,
+    mim_met3_enclosure=140,
+    mim_contact_enclosure=80,
+    mim_via3_spacing=80,
+    via3=320,
+    met4_wide_spacing=400,
 )
 
 # The kit's W3p40L3p40 site is 6.70 um with a 3.40 um square emitter, its
