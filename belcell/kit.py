@@ -40,6 +40,13 @@ class Rules:
     res_head_length: int       # licon.1c + li.5, Magic's "extend xpc/a uhrpoly"
     res_spacing: int           # poly.9, the bar gap of the kit's own resistor generator
     res_diff_spacing: int      # poly.9, precision resistor to diffusion
+    mim_width: int             # capm.1
+    mim_spacing: int           # capm.2a
+    mim_met3_enclosure: int    # capm.3
+    mim_contact_enclosure: int # capm.4 - via3.4, Magic's "surround *mimcc *mimcap"
+    mim_via3_spacing: int      # capm.5 - via3.4, Magic's "spacing *mimcap via3/m3"
+    via3: int                  # via3.1 + 2 * via3.4, the smallest via3 box in Magic
+    met4_wide_spacing: int     # met4.5b, beside metal4 wider than 3 um
 
 
 @dataclass(frozen=True)
@@ -110,6 +117,10 @@ SKY130_MAGIC = {
     "mvntap_contact": "mvnsubdiffcont",
     "res_xhigh": "uhrpoly",
     "res_head": "xpc",
+    "mim": "mimcap",
+    "mim_contact": "mimcc",
+    "via3": "via3",
+    "met4": "metal4",
 }
 
 # GDS layer and datatype pairs as Magic writes them
@@ -140,6 +151,11 @@ SKY130_GDS = {
     "hvi": (75, 20),
     "poly_res_marker": (66, 13),
     "urpm": (79, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "capm": (89, 44),
 }
 
 SKY130_DEVICES = {
@@ -147,6 +163,7 @@ SKY130_DEVICES = {
     "pnp_0p68": "sky130_fd_pr__pnp_05v5_W0p68L0p68",
     "pfet_5v": "sky130_fd_pr__pfet_g5v0d10v5",
     "res_xhigh_5p73": "sky130_fd_pr__res_xhigh_po_5p73",
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
 
 SKY130_RULES = Rules(
@@ -177,6 +194,13 @@ SKY130_RULES = Rules(
     res_head_length=2160,
     res_spacing=480,
     res_diff_spacing=480,
+    mim_width=1000,
+    mim_spacing=840,
+    mim_met3_enclosure=140,
+    mim_contact_enclosure=80,
+    mim_via3_spacing=80,
+    via3=320,
+    met4_wide_spacing=400,
 )
 
 # The kit's W3p40L3p40 site is 6.70 um with a 3.40 um square emitter, its
