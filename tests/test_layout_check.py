@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from belcell.checks.layout import cells, configuration, groups, tracing
+from belcell.checks.layout import cells, configuration, groups, rows, tracing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "layout"
@@ -21,7 +21,8 @@ synth = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(synth)
 
 TABLE = tomllib.loads((CASES / "cases.toml").read_text())
-DRAW = {"pnp_array": synth.pnp_array, "guard_ring": synth.guard_ring}
+DRAW = {"pnp_array": synth.pnp_array, "guard_ring": synth.guard_ring, "mos_rows": synth.mos_rows,
+        "resistor_row": synth.resistor_row, "mim_array": synth.mim_array}
 
 
 def cell_config(case):
@@ -110,6 +111,48 @@ def test_unit_size_order(first, tmp_path):
                                        "the active unit is 3.400 x 3.400 um; 1 ring")
 
 
+# Row unit size in both orders
+
+@pytest.mark.parametrize("first", [True, False], ids=["odd_first", "odd_last"])
+def test_row_unit_size_order(first, tmp_path):
+    print(f"long INN gate listed {'first' if first else 'last'}: the unit stays 0.500 x 2.000 um")
+    gds = synth.mos_rows(tmp_path / "diffpair_m.gds", "diffpair_m", ["DABbaD"], "pair",
+                         lengths=[{"finger": [0, 2], "length": 0.6}])
+    cell, reason = tracing.open_cell(gds, "diffpair_m")
+    assert reason is None
+    devices = cell.units(tracing.DEVICE_KINDS["mos_gate"])
+    odd = [d for d in devices if d.width == 600]
+    assert len(odd) == 1
+    rest = [d for d in devices if d is not odd[0]]
+    ordered = odd + rest if first else rest + odd
+    roles = ["dummy" if d.terminals["gate"] == (frozenset({"S"}),) else "active" for d in ordered]
+    results = []
+    rows.row_dummies(cell, TABLE["config"]["pair"]["group"][0], ordered, roles,
+                     lambda n: f"device {n}", results)
+    print(results[0].line())
+    assert not results[0].passed
+    assert results[0].text.startswith("active at (5.000, 1.000) is 0.600 x 2.000 um, "
+                                       "the active unit is 0.500 x 2.000 um; row of 6 sites")
+
+
+# Terminals of a shared diffusion
+
+def test_gates_split_diffusion(tmp_path):
+    print("three gates on one diffusion: each sees its own two pieces, no piece joins another")
+    gds = synth.shared_diffusion(tmp_path / "shared.gds", "shared")
+    cell, reason = tracing.open_cell(gds, "shared")
+    assert reason is None
+    devices = sorted(cell.units(tracing.DEVICE_KINDS["mos_gate"]), key=lambda d: d.x)
+    found = [(d.terminals["gate"], set(d.terminals["source_drain"])) for d in devices]
+    for gate, pieces in found:
+        print(f"  gate {sorted(gate[0])} pieces {sorted(sorted(p) for p in pieces)}")
+    assert found == [
+        ((frozenset({"G1"}),), {frozenset({"S"}), frozenset({"D1"})}),
+        ((frozenset({"G2"}),), {frozenset({"D1"}), frozenset({"S2"})}),
+        ((frozenset({"G3"}),), {frozenset({"S2"}), frozenset({"D2"})}),
+    ]
+
+
 # Unreadable input
 
 def test_gds_missing(tmp_path):
@@ -160,6 +203,68 @@ def test_config_error(change, message, tmp_path):
         cells.check_cell(good_array(tmp_path), config)
 
 
+PAIR_GROUP = {"name": "pair", "kind": "mos_gate", "terminals": ["gate", "source_drain"],
+              "members": {"inp": ["INP", "D1"], "inn": ["INN", "D2"]}, "shared": ["S"],
+              "dummy_net": "S", "dummy_ends": 1}
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"members": "INP"}, "members must be a table"),
+    ({"members": {}}, "members must be a table"),
+    ({"members": {"inp": [1, 2], "inn": ["INN"]}}, "member inp must list net names or patterns"),
+    ({"members": {"inp": ["INP?"], "inn": ["INN"]}}, "member inp has 'INP\\?', which is not a net name"),
+    ({"members": {"inp": ["*"], "inn": ["INN"]}}, "member inp has '\\*', which is not a net name"),
+    ({"members": {"inp": ["INP", "INP"], "inn": ["INN"]}}, "member inp lists a net twice"),
+    ({"terminals": ["drain"]}, "unknown terminal 'drain' of mos_gate; known: gate, source_drain"),
+    ({"terminals": []}, "terminals must list terminal names of mos_gate"),
+    ({"terminals": ["gate", "gate"]}, "a terminal is listed twice"),
+    ({"shared": ["D1"]}, "shared net D1 is also in member inp"),
+    ({"shared": ["S*"]}, "shared has 'S\\*', which is not a net name"),
+    ({"dummy_ends": 0}, "dummy_ends must be a positive integer"),
+    ({"dummy_ends": True}, "dummy_ends must be a positive integer"),
+    ({"active_block": [2, 2]}, "dummy_ends is the row form"),
+    ({"dummy_net": "INN"}, "dummy_net INN is also in member inn"),
+    ({"nets": ["INP", "INN"]}, "unknown key nets"),
+    ({"pitch": 2.0}, "unknown key pitch"),
+    ({"kind": "nokit_gate"}, "unknown device kind 'nokit_gate'"),
+], ids=["members_text", "members_empty", "member_numbers", "pattern_question", "pattern_bare",
+        "member_twice", "terminal_unknown", "terminals_empty", "terminal_twice", "shared_in_member",
+        "shared_pattern", "ends_zero", "ends_bool", "ends_and_block", "dummy_in_member", "nets_and_members",
+        "key", "kind"])
+def test_members_config_error(change, message, tmp_path):
+    print(f"members config error: {message}")
+    group = {**PAIR_GROUP, **change}
+    with pytest.raises(tracing.ConfigError, match=message):
+        configuration.validate_cell({"name": "diffpair_m", "group": [group]})
+
+
+@pytest.mark.parametrize("drop, message", [
+    (["dummy_ends"], "dummy_net goes with dummy_ends, or with active_block and dummy_rings"),
+    (["dummy_net"], "dummy_ends needs dummy_net"),
+], ids=["net_alone", "ends_alone"])
+def test_members_dummy_keys(drop, message):
+    print(f"members config error: {message}")
+    group = {key: value for key, value in PAIR_GROUP.items() if key not in drop}
+    with pytest.raises(tracing.ConfigError, match=message):
+        configuration.validate_cell({"name": "diffpair_m", "group": [group]})
+
+
+def test_members_one_needs_dummies():
+    print("a group of one member with no dummies to hold it against")
+    group = {"name": "units", "kind": "mim_top", "terminals": ["top"], "members": {"active": ["T*"]}}
+    with pytest.raises(tracing.ConfigError, match="a group of one member needs dummies"):
+        configuration.validate_cell({"name": "mim_array_m", "group": [group]})
+
+
+def test_members_garbled_toml(tmp_path):
+    print("a layout.toml whose members table is cut short")
+    path = tmp_path / "layout.toml"
+    path.write_text('[[cell]]\nname = "diffpair_m"\n\n[[cell.group]]\nname = "pair"\nkind = "mos_gate"\n'
+                    'terminals = ["gate"]\nmembers = { inp = ["INP", inn = ["INN"] }\n')
+    with pytest.raises(tracing.ConfigError, match="cannot parse config"):
+        configuration.load_config(path)
+
+
 def test_config_unparsable(tmp_path):
     print("config that is not TOML")
     path = tmp_path / "layout.toml"
@@ -171,8 +276,14 @@ def test_config_unparsable(tmp_path):
 def test_config_shipped():
     print("shipped config loads")
     shipped = ROOT / "belcell" / "checks" / "layout" / "layout.toml"
-    names = [cell["name"] for cell in configuration.load_config(shipped)]
-    assert "pnp_cc8_m" in names and "guard_nwell_l" in names
+    cells = {cell["name"]: cell for cell in configuration.load_config(shipped)}
+    assert "pnp_cc8_m" in cells and "guard_nwell_l" in cells
+    for family in ["diffpair", "cascode_mirror", "res_ladder", "mim_array"]:
+        for size in "sml":
+            cell = cells[f"{family}_{size}"]
+            print(f"  {cell['name']}: {len(cell['group'])} group, {len(cell['ring'])} ring")
+            assert cell["group"] and cell["ring"]
+            assert all("members" in group and "dummy_net" in group for group in cell["group"])
 
 
 # Command line

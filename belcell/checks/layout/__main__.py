@@ -14,7 +14,7 @@ from belcell.checks.layout.tracing import ConfigError
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m belcell.checks.layout",
-        description="Check matched-group centroids, dummy rings and guard-ring closure in GDS.")
+        description="Check matched-group centroids, dummy rows and rings, and guard-ring closure in GDS.")
     parser.add_argument("--config", default=str(SHIPPED))
     parser.add_argument("--gds-dir", default="build/gds")
     parser.add_argument("cells", nargs="*", metavar="CELL")

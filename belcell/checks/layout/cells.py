@@ -2,6 +2,7 @@
 
 from belcell.checks.layout.configuration import validate_cell
 from belcell.checks.layout.groups import check_group
+from belcell.checks.layout.members import check_members
 from belcell.checks.layout.results import Result
 from belcell.checks.layout.rings import check_ring
 from belcell.checks.layout.tracing import open_cell
@@ -27,8 +28,14 @@ def check_cell(gds_path, cell_config):
             results.append(Result("ring", name, ring["name"], False, UNREAD))
         return results
 
-    for group in cell_config.get("group", []):
-        check_group(cell, group, results)
+    groups = cell_config.get("group", [])
+    for group in groups:
+        if "members" not in group:
+            check_group(cell, group, results)
+            continue
+        kin = [other for other in groups if "members" in other and other["kind"] == group["kind"]]
+        siblings = [other for other in kin if other is not group]
+        check_members(cell, group, siblings, kin[0] is group, results)
     for ring in cell_config.get("ring", []):
         check_ring(cell, ring, results)
     return results

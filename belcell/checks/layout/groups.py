@@ -123,20 +123,36 @@ def fit_lattice(values, tolerance):
     return origin, pitch, indices(origin, pitch, values)
 
 
+def size_problems(cell, devices, roles, numbers):
+    """Match every active and dummy among numbers to the unit size most actives share."""
+    tolerance = cell.to_dbu(SITE_TOLERANCE_UM)
+
+    def same_size(a, b):
+        return (abs(a.width - b.width) <= tolerance and abs(a.height - b.height) <= tolerance
+                and abs(a.area - b.area) <= tolerance * (a.width + a.height))
+
+    def size(device):
+        return f"{cell.um(device.width):.3f} x {cell.um(device.height):.3f} um"
+
+    active = [n for n in numbers if roles[n] == "active"]
+    if not active:
+        return []
+    unit = max((devices[n] for n in active), key=lambda u: sum(same_size(u, devices[n]) for n in active))
+    return [f"{roles[n]} at {cell.at(devices[n].x, devices[n].y)} is {size(devices[n])}, "
+            f"the active unit is {size(unit)}"
+            for n in numbers if roles[n] is not None and not same_size(unit, devices[n])]
+
+
 def check_dummies(cell, group, devices, results):
     name = cell.cell.name
     columns, rows = group["active_block"]
     rings = group["dummy_rings"]
     dummy = group["dummy_net"]
     nets = set(group["nets"])
-    tolerance = cell.to_dbu(SITE_TOLERANCE_UM)
     expected_sites = (columns + 2 * rings) * (rows + 2 * rings) - columns * rows
 
     def at(device):
         return cell.at(device.x, device.y)
-
-    def size(device):
-        return f"{cell.um(device.width):.3f} x {cell.um(device.height):.3f} um"
 
     if not devices:
         results.append(Result("dummies", name, group["name"], False,
@@ -165,6 +181,25 @@ def check_dummies(cell, group, devices, results):
         where = f"net {', '.join(sorted(labels))}" if labels else "an unlabelled net"
         problems.append(f"{plural(len(found), group['kind'])} on {where}, first at {at(found[0])}, "
                         f"{'is' if len(found) == 1 else 'are'} neither active nor dummy")
+    grid_dummies(cell, group, devices, roles, problems, results)
+
+
+def grid_dummies(cell, group, devices, roles, problems, results):
+    """Hold actives and dummies to a centred block inside whole rings of sites."""
+    name = cell.cell.name
+    columns, rows = group["active_block"]
+    rings = group["dummy_rings"]
+    tolerance = cell.to_dbu(SITE_TOLERANCE_UM)
+    expected_sites = (columns + 2 * rings) * (rows + 2 * rings) - columns * rows
+
+    def at(device):
+        return cell.at(device.x, device.y)
+
+    if not devices:
+        results.append(Result("dummies", name, group["name"], False,
+                              "; ".join(problems + [f"no {group['kind']} in the cell, "
+                                                    f"0 of {expected_sites} sites hold dummies"])))
+        return
 
     # Fit the grid of sites
     x_origin, x_pitch, x_index = fit_lattice([d.x for d in devices], tolerance)
@@ -219,6 +254,7 @@ def check_dummies(cell, group, devices, results):
     # Count the dummies around the block
     filled = 0
     empty = []
+    undummied = []
     for j in range(grid_y):
         for i in range(grid_x):
             if (i, j) in block:
@@ -228,22 +264,16 @@ def check_dummies(cell, group, devices, results):
                 filled += 1
             elif not placed:
                 empty.append(site_at(i, j))
+            elif all(roles[n] is None for n in placed):
+                undummied.append(site_at(i, j))
     if empty:
         shown = ", ".join(empty[:4]) + (" and more" if len(empty) > 4 else "")
         problems.append(f"{plural(len(empty), 'site')} without a device at {shown}")
+    if undummied:
+        shown = ", ".join(undummied[:4]) + (" and more" if len(undummied) > 4 else "")
+        problems.append(f"{plural(len(undummied), 'site')} around the block without a dummy at {shown}")
 
-    # Match every device to the unit size most actives share
-    def same_size(a, b):
-        return (abs(a.width - b.width) <= tolerance and abs(a.height - b.height) <= tolerance
-                and abs(a.area - b.area) <= tolerance * (a.width + a.height))
-
-    if active:
-        unit = max((devices[n] for n in active),
-                   key=lambda u: sum(same_size(u, devices[n]) for n in active))
-        for number, device in enumerate(devices):
-            if roles[number] is not None and not same_size(unit, device):
-                problems.append(f"{roles[number]} at {at(device)} is {size(device)}, "
-                                f"the active unit is {size(unit)}")
+    problems.extend(size_problems(cell, devices, roles, range(len(devices))))
 
     # Sum up the grid
     grid_sites = grid_x * grid_y - len(block)

@@ -17,33 +17,81 @@ LAYERS = {
     "ptap": "tap and psdm",
     "ntap": "tap and nsdm",
     "nwell": "nwell not pnp_marker",
+    "mos_gate": "poly and diff",
+    "resistor_body": "poly and poly_res",
+    "mim_top": "capm",
 }
+
+
+@dataclass(frozen=True)
+class Terminal:
+    name: str
+    conductor: str
+    touching: bool
 
 
 @dataclass(frozen=True)
 class DeviceKind:
     layer: str
     terminal: str
+    terminals: tuple = ()
+
+    def terminal_names(self):
+        return [terminal.name for terminal in self.terminals]
 
 
 # Name the matched device kinds
 DEVICE_KINDS = {
-    "pnp_emitter": DeviceKind(layer="pnp_emitter", terminal="diff"),
+    "pnp_emitter": DeviceKind(layer="pnp_emitter", terminal="diff",
+                              terminals=(Terminal("emitter", "diff", False),)),
+    "mos_gate": DeviceKind(layer="mos_gate", terminal="poly",
+                           terminals=(Terminal("gate", "poly", False),
+                                      Terminal("source_drain", "diff", True))),
+    "resistor_body": DeviceKind(layer="resistor_body", terminal="poly",
+                                terminals=(Terminal("heads", "poly", True),)),
+    "mim_top": DeviceKind(layer="mim_top", terminal="capm",
+                          terminals=(Terminal("top", "capm", False), Terminal("bottom", "met3", False))),
+}
+
+# Derive conductors from kit layers
+# The gate splits diffusion into separate source and drain pieces, and a resistor body is no
+# conductor, so its heads stay apart.
+CONDUCTORS = {
+    "diff": "diff not poly",
+    "tap": "tap",
+    "poly": "poly not poly_res",
+    "li": "li",
+    "met1": "met1",
+    "met2": "met2",
+    "met3": "met3",
+    "capm": "capm",
+    "met4": "met4",
 }
 
 # Connect conductors through contacts
-CONDUCTORS = ["diff", "tap", "li", "met1", "met2", "met3"]
+# A via3 over capm lands on the top plate, never on the metal3 bottom plate under it.
+VIAS = {
+    "licon": "licon",
+    "mcon": "mcon",
+    "via1": "via1",
+    "via2": "via2",
+    "via3": "via3 not capm",
+    "capm_via3": "via3 and capm",
+}
 CONTACTS = [
     ("diff", "licon", "li"),
     ("tap", "licon", "li"),
+    ("poly", "licon", "li"),
     ("li", "mcon", "met1"),
     ("met1", "via1", "met2"),
     ("met2", "via2", "met3"),
+    ("met3", "via3", "met4"),
+    ("capm", "capm_via3", "met4"),
 ]
 
 # Apply every label and pin datatype of the kit to each labelled conductor, so text on an
 # li pin layer counts even though the kit lists none.
-LABELLED = ["li", "met1", "met2", "met3"]
+LABELLED = ["poly", "li", "met1", "met2", "met3", "met4"]
 LABEL_DATATYPES = sorted({datatype for name, (_, datatype) in SKY130_GDS.items()
                           if name.endswith(("_label", "_pin"))})
 
@@ -60,6 +108,8 @@ class Device:
     width: int
     height: int
     area: Fraction
+    box: tuple = None
+    terminals: dict = None
 
 
 def parse_expression(text):
@@ -148,6 +198,8 @@ class CellLayout:
         self.cell = cell
         self.dbu = Fraction(repr(layout.dbu)).limit_denominator(10**9)
         self._regions = {}
+        self._net_shapes = {}
+        self._units = {}
         self._extract()
 
     def um(self, value):
@@ -183,10 +235,26 @@ class CellLayout:
 
     def _extract(self):
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.cell, []))
+        raw = {}
+
+        def evaluate(expression):
+            terms = parse_expression(expression)
+            for _, name in terms:
+                if name not in raw:
+                    layer, datatype = SKY130_GDS[name]
+                    raw[name] = l2n.make_polygon_layer(self.layout.layer(layer, datatype), f"kit_{name}")
+            region = raw[terms[0][1]]
+            for op, name in terms[1:]:
+                region = region & raw[name] if op == "and" else region - raw[name]
+            return region
+
+        # Register conductors and vias, derived ones by name
         layers = {}
-        for name in dict.fromkeys(CONDUCTORS + [via for _, via, _ in CONTACTS]):
-            layer, datatype = SKY130_GDS[name]
-            layers[name] = l2n.make_polygon_layer(self.layout.layer(layer, datatype), name)
+        for name, expression in {**CONDUCTORS, **VIAS}.items():
+            layers[name] = evaluate(expression)
+            if expression != name:
+                l2n.register(layers[name], name)
+        for name in layers:
             l2n.connect(layers[name])
         for lower, via, upper in CONTACTS:
             l2n.connect(layers[lower], layers[via])
@@ -229,6 +297,46 @@ class CellLayout:
         for _, labels in self.nets:
             found |= labels
         return found
+
+    def net_shapes(self, conductor):
+        """Each net's shapes on one conductor, as (labels, region, bounding box)."""
+        if conductor not in self._net_shapes:
+            found = []
+            for net, labels in self.nets:
+                shapes = self.l2n.shapes_of_net(net, self.conductors[conductor], True)
+                if not shapes.is_empty():
+                    found.append((labels, shapes, shapes.bbox()))
+            self._net_shapes[conductor] = found
+        return self._net_shapes[conductor]
+
+    def units(self, kind):
+        """Every device of a kind, one per polygon of its layer, with the nets of each terminal."""
+        if kind.layer in self._units:
+            return self._units[kind.layer]
+        devices = []
+        for polygon in self.derived(LAYERS[kind.layer]).each():
+            single = db.Region(polygon)
+            box = polygon.bbox()
+            terminals = {}
+            for terminal in kind.terminals:
+                nets = []
+                for labels, shapes, extent in self.net_shapes(terminal.conductor):
+                    if not extent.touches(box):
+                        continue
+                    if terminal.touching:
+                        hit = shapes.interacting(single)
+                    else:
+                        hit = shapes.overlapping(single)
+                    if not hit.is_empty():
+                        nets.append(labels)
+                terminals[terminal.name] = tuple(nets)
+            x, y = centroid([polygon])
+            area2 = polygon_moments(polygon)[0]
+            nets = frozenset().union(*(labels for found in terminals.values() for labels in found))
+            devices.append(Device(nets, x, y, box.width(), box.height(), Fraction(area2, 2),
+                                  (box.left, box.bottom, box.right, box.top), terminals))
+        self._units[kind.layer] = devices
+        return devices
 
     def devices(self, kind):
         """Every device of a kind, each tagged with the labels of its net."""
