@@ -24,6 +24,10 @@ LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 BENCH = "bench_mim.sp.j2"
 NAMES = ["mim_array_s", "mim_array_m", "mim_array_l"]
 COUPLING_FF = 50.0
+SUPPLY = 3.3
+LEVELS = ("middle", "supply")
+FIGURES = ["bias_middle_v", "bias_supply_v", "mean_ff", "ratio_error_middle_pct",
+           "ratio_error_supply_pct", "ratio_error_pct"]
 
 # Planted units of mim_array_s: the patch, the unit it changes and its new width in um
 PLANTED = {
@@ -297,8 +301,12 @@ def test_render_fills_the_bench(kit):
     assert "set num_threads=1" in deck
     for k in range(16):
         assert f"VT{k} T{k} 0 DC {mim.BIAS} AC 0\n" in deck
-        assert f"alter @vt{k}[acmag] = 1\n" in deck and f"alter @vt{k}[acmag] = 0\n" in deck
-    assert deck.count("ac lin 1 ") == 16
+        assert f"alter @vt{k}[dc] = {mim.BIAS}\n" in deck
+        assert f"alter @vt{k}[dc] = $supply_level\n" in deck
+        assert deck.count(f"alter @vt{k}[acmag] = 1\n") == 2
+        assert deck.count(f"alter @vt{k}[acmag] = 0\n") == 2
+    assert deck.count("ac lin 1 ") == 32
+    assert "VSUPPLY supply 0 DC {vdd}\n" in deck
     assert "VB B 0 DC 0\n" in deck and "VVSS VSS 0 DC 0\n" in deck
 
 
@@ -341,8 +349,10 @@ def runs(tmp_path_factory, kit):
             subprocess.run([shutil.which("patch"), "-p1", "-d", str(folder), "-i",
                             str(FAULTS / f"mim_unit_{patch}.patch")], check=True)
         print(f"simulate {netlist_name} at tt from {netlist.name} {' '.join(patches)}")
-        required = [f"c_{top.lower()}_ff" for top in tops(size.make())] + ["mean_ff", "ratio_error_pct"]
-        done[key] = sim.run(mim.bench_deck(size, kit, netlist), folder / "run", required=required)
+        required = [f"c_{top.lower()}_{level}_ff" for top in tops(size.make()) for level in LEVELS]
+        required += FIGURES
+        deck = mim.bench_deck(size, kit, netlist, vdd=SUPPLY)
+        done[key] = sim.run(deck, folder / "run", required=required)
         print(f"  {done[key].figures}, {done[key].cpu_s:.1f} s CPU")
         return done[key]
     return run
@@ -362,13 +372,14 @@ def test_unit_capacitance_matches_kit_hand_value(name, runs, coefficients):
     print(f"{name}: {side} um unit, hand {hand:.2f} fF from {coefficients[0]:.3g} F/um2 and "
           f"{coefficients[1]:.3g} F/um, ngspice {figures['mean_ff']:.2f} fF")
     for top in tops(array):
-        assert figures[f"c_{top.lower()}_ff"] == pytest.approx(hand, rel=0.02)
+        for level in LEVELS:
+            assert figures[f"c_{top.lower()}_{level}_ff"] == pytest.approx(hand, rel=0.02)
     assert figures["ratio_error_pct"] < 1e-6
 
 
 def test_figures_follow_printed_units(runs):
     figures = runs("mim_array_m").figures
-    units = [value for name, value in figures.items() if re.fullmatch(r"c_t\d+_ff", name)]
+    units = [value for name, value in figures.items() if re.fullmatch(r"c_t\d+_middle_ff", name)]
     mean = sum(units) / len(units)
     print(f"mean {figures['mean_ff']:.4f} fF against {mean:.4f} recomputed from {len(units)} units")
     assert len(units) == 16
@@ -378,8 +389,33 @@ def test_figures_follow_printed_units(runs):
 
 def test_bench_prints_only_its_figures(runs):
     print("list what the bench prints as figures")
-    expected = [f"c_t{k}_ff" for k in range(4)] + ["mean_ff", "ratio_error_pct"]
+    expected = [f"c_t{k}_{level}_ff" for k in range(4) for level in LEVELS] + FIGURES
     assert sorted(runs("mim_array_s").figures) == sorted(expected)
+
+
+def test_both_levels_are_applied(runs):
+    figures = runs("mim_array_s").figures
+    print(f"top plates at {figures['bias_middle_v']} V, then at {figures['bias_supply_v']} V")
+    assert figures["bias_middle_v"] == pytest.approx(mim.BIAS)
+    assert figures["bias_supply_v"] == pytest.approx(SUPPLY)
+
+
+@pytest.mark.parametrize("case, worse", [("rising", "supply"), ("falling", "middle")])
+def test_worse_level_is_reported(case, worse, runs):
+    figures = runs("mim_array_s", case=case).figures
+    clean = runs("mim_array_s").figures
+    unit = clean["c_t1_middle_ff"]
+    extra = {"rising": {"middle": 10 * mim.BIAS / SUPPLY, "supply": 10.0},
+             "falling": {"middle": 10.0, "supply": 0.0}}[case]
+    hand = {level: hand_ratio_error_pct([unit + extra[level], unit, unit, unit]) for level in LEVELS}
+    print(f"{case}: middle {figures['ratio_error_middle_pct']:.4f} % (hand {hand['middle']:.4f}), "
+          f"supply {figures['ratio_error_supply_pct']:.4f} % (hand {hand['supply']:.4f}), "
+          f"reported {figures['ratio_error_pct']:.4f} %")
+    for level in LEVELS:
+        assert figures[f"ratio_error_{level}_pct"] == pytest.approx(hand[level], rel=0.02, abs=1e-6)
+    assert figures["ratio_error_pct"] == figures[f"ratio_error_{worse}_pct"]
+    assert figures["ratio_error_pct"] > min(figures["ratio_error_middle_pct"],
+                                            figures["ratio_error_supply_pct"])
 
 
 @pytest.mark.parametrize("patches", [("larger",), ("smaller",), ("past_limit",),
@@ -404,12 +440,12 @@ def test_planted_unit_reported_near_hand_value(patches, runs, coefficients):
     assert figures["ratio_error_pct"] == pytest.approx(expected, rel=0.05)
 
     # Find the planted unit as the worst one, on the side that the hand value gives
-    deviations = {top: figures[f"c_{top.lower()}_ff"] / measured_mean - 1 for top in tops(array)}
+    deviations = {top: figures[f"c_{top.lower()}_middle_ff"] / measured_mean - 1 for top in tops(array)}
     assert max(deviations, key=lambda top: abs(deviations[top])) == worst
     assert (deviations[worst] > 0) == (hand[worst] > mean)
     for top in tops(array):
         if widths[top] == side:
-            assert figures[f"c_{top.lower()}_ff"] == pytest.approx(clean[f"c_{top.lower()}_ff"], rel=1e-6)
+            assert figures[f"c_{top.lower()}_middle_ff"] == pytest.approx(clean[f"c_{top.lower()}_middle_ff"], rel=1e-6)
 
     if patches == ("past_limit",):
         limit = row_limit("mim_ratio")
@@ -420,12 +456,12 @@ def test_planted_unit_reported_near_hand_value(patches, runs, coefficients):
 def test_each_source_driven_alone(runs):
     figures = runs("mim_array_s", case="coupled").figures
     clean = runs("mim_array_s").figures
-    print(f"coupled T0 and T1 read {figures['c_t0_ff']:.3f} and {figures['c_t1_ff']:.3f} fF, "
-          f"T2 and T3 {figures['c_t2_ff']:.3f} and {figures['c_t3_ff']:.3f} fF")
+    print(f"coupled T0 and T1 read {figures['c_t0_middle_ff']:.3f} and {figures['c_t1_middle_ff']:.3f} fF, "
+          f"T2 and T3 {figures['c_t2_middle_ff']:.3f} and {figures['c_t3_middle_ff']:.3f} fF")
     for top in ("t0", "t1"):
-        assert figures[f"c_{top}_ff"] == pytest.approx(clean[f"c_{top}_ff"] + COUPLING_FF, rel=1e-6)
+        assert figures[f"c_{top}_middle_ff"] == pytest.approx(clean[f"c_{top}_middle_ff"] + COUPLING_FF, rel=1e-6)
     for top in ("t2", "t3"):
-        assert figures[f"c_{top}_ff"] == pytest.approx(clean[f"c_{top}_ff"], rel=1e-6)
+        assert figures[f"c_{top}_middle_ff"] == pytest.approx(clean[f"c_{top}_middle_ff"], rel=1e-6)
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled", "three_ports", "open"])

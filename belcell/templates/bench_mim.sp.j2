@@ -8,38 +8,63 @@
 .param vdd={{ vdd }}
 {% endif %}
 
-* every top plate on its own source at the bias, bottom plate and substrate grounded
+* every top plate on its own source, bottom plate and substrate grounded
 {% for top in tops %}
 V{{ top }} {{ top }} 0 DC {{ bias }} AC 0
 {% endfor %}
 VB B 0 DC 0
 VVSS VSS 0 DC 0
+VSUPPLY supply 0 DC {vdd}
 
 Xdut {{ ports | join(' ') }} {{ cell }}
 
 .control
 set num_threads=1
+op
+let supply_v = v(supply)
+set supply_level = "$&supply_v"
 
-* drive one top plate at a time and take its capacitance from the imaginary current
+{% for case, level in (("middle", bias), ("supply", "$supply_level")) %}
+{% set first = loop.index0 * (tops | length) %}
+* Bias every top plate at the {{ case }} level
+{% for top in tops %}
+alter @v{{ top | lower }}[dc] = {{ level }}
+{% endfor %}
+op
+let bias_{{ case }}_v = v({{ tops[0] }})
+print bias_{{ case }}_v
+
+* Drive one top plate at a time and take its capacitance from the imaginary current
 {% for top in tops %}
 {% set source = "v" ~ top | lower %}
-{% set figure = "c_" ~ top | lower ~ "_ff" %}
+{% set figure = "c_" ~ top | lower ~ "_" ~ case ~ "_ff" %}
 alter @{{ source }}[acmag] = 1
 ac lin 1 {{ frequency }} {{ frequency }}
 let {{ figure }} = -imag(i({{ source }}))/(2*pi*{{ frequency }})*1e15
 print {{ figure }}
-set plot{{ loop.index0 }} = $curplot
+set plot{{ first + loop.index0 }} = $curplot
 alter @{{ source }}[acmag] = 0
 {% endfor %}
 
-* gather the units from their plots and judge each against the mean of all
-let caps_ff = vector({{ tops | length }})
+* Judge each unit against the mean of all at this level
+let caps_{{ case }}_ff = vector({{ tops | length }})
 {% for top in tops %}
-let caps_ff[{{ loop.index0 }}] = {$plot{{ loop.index0 }}}.c_{{ top | lower }}_ff
+let caps_{{ case }}_ff[{{ loop.index0 }}] = {$plot{{ first + loop.index0 }}}.c_{{ top | lower }}_{{ case }}_ff
 {% endfor %}
-let mean_ff = mean(caps_ff)
-let ratio_error_pct = vecmax(abs(caps_ff/mean_ff - 1))*100
+let mean_{{ case }}_ff = mean(caps_{{ case }}_ff)
+let ratio_error_{{ case }}_pct = vecmax(abs(caps_{{ case }}_ff/mean_{{ case }}_ff - 1))*100
+set error_{{ case }} = "$&ratio_error_{{ case }}_pct"
+set mean_{{ case }} = "$&mean_{{ case }}_ff"
+{% endfor %}
+
+* Report the worse of the two levels
+let mean_ff = $mean_middle
+let ratio_error_middle_pct = $error_middle
+let ratio_error_supply_pct = $error_supply
+let ratio_error_pct = max(ratio_error_middle_pct, ratio_error_supply_pct)
 print mean_ff
+print ratio_error_middle_pct
+print ratio_error_supply_pct
 print ratio_error_pct
 .endc
 
