@@ -26,6 +26,25 @@ class Rules:
     nwell_width: int           # nwell.1
     nwell_spacing: int         # nwell.2a
     nwell_nsd_enclosure: int   # n+ tap inside n-well, Magic's "surround *nsd allnwell"
+    # Thick-oxide (g5v0d10v5) MOS
+    mv_gate_length: int        # Magic's smallest mvpfet and mvnfet length
+    mv_diff_width: int         # diff/tap.14
+    mv_diff_spacing: int       # diff/tap.15a
+    mv_diff_tap_spacing: int   # diff/tap.3, MV diffusion to MV tap
+    mv_ndiff_ptap_spacing: int # diff/tap.15b
+    mv_well_enclosure: int     # diff/tap.17 and diff/tap.19, MV diffusion and MV n-tap in n-well
+    mv_gate_overhang: int      # poly.7, diffusion beyond the gate
+    poly_endcap: int           # poly.8
+    diff_contact_side: int     # licon.5a
+    diff_contact_end: int      # licon.5c, in one direction
+    contact_gate: int          # licon.11
+    poly_contact_diff: int     # licon.9 + psdm.5a, poly contact to P-diffusion
+    poly_contact_side: int     # licon.8
+    poly_contact_end: int      # licon.8a, in one direction
+    li_contact_end: int        # li.5, in one direction
+    li_spacing: int            # li.3
+    met1_mcon_end: int         # met1.5, in one direction
+    met1_spacing: int          # met1.2
 
 
 @dataclass(frozen=True)
@@ -74,6 +93,16 @@ SKY130_MAGIC = {
     "met2": "metal2",
     "via2": "via2",
     "met3": "metal3",
+    "poly": "poly",
+    "poly_contact": "polycont",
+    "mv_pdiff": "mvpdiff",
+    "mv_pdiff_contact": "mvpdiffc",
+    "mv_ndiff": "mvndiff",
+    "mv_ndiff_contact": "mvndiffc",
+    "mv_ntap": "mvnsubdiff",
+    "mv_ntap_contact": "mvnsubdiffcont",
+    "mv_ptap": "mvpsubdiff",
+    "mv_ptap_contact": "mvpsubdiffcont",
 }
 
 # GDS layer and datatype pairs as Magic writes them
@@ -99,11 +128,17 @@ SKY130_GDS = {
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
     "pnp_marker": (82, 44),
+    "poly": (66, 20),
+    "npc": (95, 20),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
 }
 
 SKY130_DEVICES = {
     "pnp_3p40": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
     "pnp_0p68": "sky130_fd_pr__pnp_05v5_W0p68L0p68",
+    "pfet_5v": "sky130_fd_pr__pfet_g5v0d10v5",
+    "nfet_5v": "sky130_fd_pr__nfet_g5v0d10v5",
 }
 
 SKY130_RULES = Rules(
@@ -120,6 +155,24 @@ SKY130_RULES = Rules(
     nwell_width=840,
     nwell_spacing=1270,
     nwell_nsd_enclosure=180,
+    mv_gate_length=500,
+    mv_diff_width=290,
+    mv_diff_spacing=300,
+    mv_diff_tap_spacing=270,
+    mv_ndiff_ptap_spacing=370,
+    mv_well_enclosure=330,
+    mv_gate_overhang=250,
+    poly_endcap=130,
+    diff_contact_side=40,
+    diff_contact_end=60,
+    contact_gate=55,
+    poly_contact_diff=235,
+    poly_contact_side=50,
+    poly_contact_end=80,
+    li_contact_end=80,
+    li_spacing=170,
+    met1_mcon_end=60,
+    met1_spacing=140,
 )
 
 # The kit's W3p40L3p40 site is 6.70 um with a 3.40 um square emitter, its
