@@ -26,6 +26,8 @@ class Rules:
     nwell_width: int           # nwell.1
     nwell_spacing: int         # nwell.2a
     nwell_nsd_enclosure: int   # n+ tap inside n-well, Magic's "surround *nsd allnwell"
+
+    # Thick-oxide (g5v0d10v5) MOS
     mv_gate_length: int        # poly.13, the shortest 5 V PMOS gate
     mv_diff_width: int         # difftap.14
     mv_nwell_enclosure: int    # difftap.17 and difftap.19, 5 V diffusion and tap inside n-well
@@ -37,9 +39,20 @@ class Rules:
     poly_contact_diff_spacing: int  # licon.9 + psdm.5a, poly contact to p+ diffusion
     li_contact_enclosure: int  # li.5, in one direction
     mcon_met1_enclosure: int   # met1.5, in one direction
+    mv_diff_spacing: int       # difftap.15a
+    mv_diff_tap_spacing: int   # difftap.3, 5 V diffusion to 5 V tap
+    mv_ndiff_ptap_spacing: int # difftap.15b
+    diff_contact_side: int     # licon.5a
+    poly_contact_side: int     # licon.8
+    li_spacing: int            # li.3
+    met1_spacing: int          # met1.2
+
+    # Precision resistor
     res_head_length: int       # licon.1c + li.5, Magic's "extend xpc/a uhrpoly"
     res_spacing: int           # poly.9, the bar gap of the kit's own resistor generator
     res_diff_spacing: int      # poly.9, precision resistor to diffusion
+
+    # MIM capacitor
     mim_width: int             # capm.1
     mim_spacing: int           # capm.2a
     mim_met3_enclosure: int    # capm.3
@@ -111,16 +124,20 @@ SKY130_MAGIC = {
     "met3": "metal3",
     "poly": "poly",
     "poly_contact": "polycont",
-    "mvpdiff": "mvpdiff",
-    "mvpdiff_contact": "mvpdiffc",
-    "mvntap": "mvnsubdiff",
-    "mvntap_contact": "mvnsubdiffcont",
     "res_xhigh": "uhrpoly",
     "res_head": "xpc",
     "mim": "mimcap",
     "mim_contact": "mimcc",
     "via3": "via3",
     "met4": "metal4",
+    "mv_pdiff": "mvpdiff",
+    "mv_pdiff_contact": "mvpdiffc",
+    "mv_ndiff": "mvndiff",
+    "mv_ndiff_contact": "mvndiffc",
+    "mv_ntap": "mvnsubdiff",
+    "mv_ntap_contact": "mvnsubdiffcont",
+    "mv_ptap": "mvpsubdiff",
+    "mv_ptap_contact": "mvpsubdiffcont",
 }
 
 # GDS layer and datatype pairs as Magic writes them
@@ -156,6 +173,7 @@ SKY130_GDS = {
     "npc": (95, 20),
     "hvi": (75, 20),
     "urpm": (79, 20),
+    "hvntm": (125, 20),
 }
 
 SKY130_DEVICES = {
@@ -164,6 +182,7 @@ SKY130_DEVICES = {
     "pfet_5v": "sky130_fd_pr__pfet_g5v0d10v5",
     "res_xhigh_5p73": "sky130_fd_pr__res_xhigh_po_5p73",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
+    "nfet_5v": "sky130_fd_pr__nfet_g5v0d10v5",
 }
 
 SKY130_RULES = Rules(
@@ -201,6 +220,13 @@ SKY130_RULES = Rules(
     mim_via3_spacing=80,
     via3=320,
     met4_wide_spacing=400,
+    mv_diff_spacing=300,
+    mv_diff_tap_spacing=270,
+    mv_ndiff_ptap_spacing=370,
+    diff_contact_side=40,
+    poly_contact_side=50,
+    li_spacing=170,
+    met1_spacing=140,
 )
 
 # The kit's W3p40L3p40 site is 6.70 um with a 3.40 um square emitter, its

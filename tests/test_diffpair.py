@@ -130,7 +130,7 @@ def test_dummies_sit_on_source(kit, drawn, name):
     # Close the ring in n-tap and in met1 around the row
     ring = frame.ring()
     assert all(inside(source, side) for side in ring_sides(ring, diffpair.RING_WIDTH))
-    taps = list(region(layout, "mvntap").each())
+    taps = list(region(layout, "mv_ntap").each())
     assert len(taps) == 1 and taps[0].holes() == 1
     assert taps[0].bbox() == db.Box(ring.x1, ring.y1, ring.x2, ring.y2)
     row = db.Region(db.Box(0, 0, frame.row, frame.width))
@@ -164,7 +164,7 @@ def test_every_finger_reaches_its_ports(kit, drawn, name):
 @pytest.mark.parametrize("name", SIZES)
 def test_fingers_share_size_and_pitch(drawn, name):
     cell, layout, frame = drawn[name]
-    gates = (region(layout, "poly") & region(layout, "mvpdiff")).each()
+    gates = (region(layout, "poly") & region(layout, "mv_pdiff")).each()
     gates = sorted((polygon.bbox() for polygon in gates), key=lambda box: box.left)
     print(f"{name}: {len(gates)} gates of {gates[0].width()} x {gates[0].height()} nm")
     assert len(gates) == len(cell.roles())
@@ -265,7 +265,7 @@ def test_smallest_sound_size_draws(kit):
     print("draw a pair at the shortest gate and the narrowest contacted finger")
     cell = DiffPair("diffpair_probe", width=290, length=500, fingers=4)
     layout = cell.layout(kit)
-    gates = (region(layout, "poly") & region(layout, "mvpdiff")).each()
+    gates = (region(layout, "poly") & region(layout, "mv_pdiff")).each()
     assert {(box.bbox().width(), box.bbox().height()) for box in gates} == {(500, 290)}
 
 

@@ -166,7 +166,7 @@ class DiffPair(Primitive):
         # Lay the n-well and the diffusion row
         well = rules.mv_nwell_enclosure
         cell.paint("nwell", Box(ring.x1 - well, ring.y1 - well, ring.x2 + well, ring.y2 + well))
-        cell.rect("mvpdiff", 0, 0, frame.row, frame.width)
+        cell.rect("mv_pdiff", 0, 0, frame.row, frame.width)
 
         for finger in self.fingers(kit):
             self._gate(cell, frame, finger)
@@ -179,7 +179,7 @@ class DiffPair(Primitive):
                 cell.paint("met2", frame.bus(outer, top))
 
         # Ring the well with its n-tap, which is S
-        tap_ring(cell, ring, RING_WIDTH, "mvntap", "mvntap_contact", metals=("li", "met1"))
+        tap_ring(cell, ring, RING_WIDTH, "mv_ntap", "mv_ntap_contact", metals=("li", "met1"))
 
         self._labels(cell, frame, ring)
         cell.order_ports(self.ports)
@@ -223,7 +223,7 @@ class DiffPair(Primitive):
 
         # Contact the region along its whole width
         contact = Box(x - rules.licon // 2, inset, x + rules.licon // 2, frame.width - inset)
-        cell.paint("mvpdiff_contact", contact)
+        cell.paint("mv_pdiff_contact", contact)
         cell.paint("li", Box(contact.x1 - rules.li_contact_enclosure, contact.y1,
                              contact.x2 + rules.li_contact_enclosure, contact.y2))
         cell.paint("mcon", contact)
