@@ -166,7 +166,7 @@ on the schematic:
   area and perimeter capacitance (camimc and cpmimc of the combined model set,
   read at run time) times W·L and 2(W + L). The kit's model gives 206.05 and
   623.05 fF where that formula gives 207.60 and 625.80 fF.
-- Patches under tests/faults plant a wider or narrower unit in a copy of
+- Patches under tests/cases/mim plant a wider or narrower unit in a copy of
   mim_array_s, alone and in pairs. The bench reports each within 5 % of the
   hand value, names the planted unit as the worst and gives its sign. One
   patch puts the figure just past the row's 0.5 % (0.553 % against 0.551 % by

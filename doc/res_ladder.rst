@@ -246,7 +246,7 @@ it against the card.
   string 199,996.7 Ω against 200,002.2 Ω.
 - The bench at 2.0 V gives 0.0529 %, the largest of its eleven tap errors.
 - Unit 3_4, next to ground, drawn 14.18 µm longer (9.996 % more resistance,
-  from a patch in tests/faults), reads 9.145 % at the bottom tap against
+  from a patch in tests/cases/ladder), reads 9.145 % at the bottom tap against
   9.088 % by hand, and r3_over_r2 1.0254 against 1.0250.
 - Unit 1_2, second below the drive, drawn as much longer, pulls every tap below
   it low by 0.817 % against 0.826 % by hand, while the tap above it reads

@@ -20,7 +20,7 @@ from belcell.primitives.ladder import ResistorLadder
 from belcell.templates import render
 
 CASES = Path(__file__).parent / "cases" / "ladder"
-FAULTS = Path(__file__).parent / "faults"
+PLANTS = Path(__file__).parent / "cases" / "ladder"
 NAMES = [size.name for size in ladder.SIZES]
 BENCH = "bench_ladder.sp.j2"
 DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) l=(\S+)$")
@@ -433,11 +433,11 @@ def schematic(kit, tmp_path_factory):
     return path
 
 
-def planted(schematic, tmp_path, fault):
+def planted(schematic, tmp_path, plant):
     copy = tmp_path / "planted"
     copy.mkdir()
     shutil.copy(schematic, copy / schematic.name)
-    result = subprocess.run(["patch", "-p1", "--forward", "-i", str((FAULTS / fault).resolve())],
+    result = subprocess.run(["patch", "-p1", "--forward", "-i", str((PLANTS / plant).resolve())],
                             cwd=copy, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return copy / schematic.name

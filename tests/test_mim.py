@@ -19,7 +19,7 @@ from belcell.templates import render
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mim"
-FAULTS = ROOT / "tests" / "faults"
+PLANTS = ROOT / "tests" / "cases" / "mim"
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 BENCH = "bench_mim.sp.j2"
 NAMES = ["mim_array_s", "mim_array_m", "mim_array_l"]
@@ -347,7 +347,7 @@ def runs(tmp_path_factory, kit):
         for patch in patches:
             print(f"  apply {patch} to a copy of {netlist.name}")
             subprocess.run([shutil.which("patch"), "-p1", "-d", str(folder), "-i",
-                            str(FAULTS / f"mim_unit_{patch}.patch")], check=True)
+                            str(PLANTS / f"mim_unit_{patch}.patch")], check=True)
         print(f"simulate {netlist_name} at tt from {netlist.name} {' '.join(patches)}")
         required = [f"c_{top.lower()}_{level}_ff" for top in tops(size.make()) for level in LEVELS]
         required += FIGURES

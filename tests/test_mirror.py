@@ -18,7 +18,7 @@ from belcell.primitives.mirror import CascodeMirror, interdigitation
 from belcell.templates import render
 
 ROOT = Path(__file__).resolve().parents[1]
-FAULTS = ROOT / "tests" / "faults"
+PLANTS = ROOT / "tests" / "cases" / "mirror"
 NAMES = ["cascode_mirror_s", "cascode_mirror_m", "cascode_mirror_l"]
 BENCH = "bench_mirror.sp.j2"
 FIGURES = ["ratio", "ratio_error_pct", "ratio_low", "ratio_error_low_pct"]
@@ -361,17 +361,17 @@ def test_signoff_deck_takes_the_supply_from_the_corner(kit):
 
 # Bench runs on the schematic
 
-def schematic_copy(kit, name, folder, fault=None):
+def schematic_copy(kit, name, folder, plant=None):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{name}.spice"
     netlist.write_text(CELLS[name].make().schematic(kit))
-    if fault:
+    if plant:
         if shutil.which("patch") is None:
             pytest.fail("patch is not on PATH")
         done = subprocess.run(["patch", "--batch", "--forward", "-p1", "-d", str(folder),
-                               "-i", str(FAULTS / fault)], capture_output=True, text=True)
+                               "-i", str(PLANTS / plant)], capture_output=True, text=True)
         print(done.stdout + done.stderr)
-        assert done.returncode == 0, f"{fault} does not apply"
+        assert done.returncode == 0, f"{plant} does not apply"
     return netlist
 
 
@@ -405,12 +405,12 @@ def with_saturation_probes(deck, kit, cell):
 def runs(kit, tmp_path_factory):
     done = {}
 
-    def run(name, corner, fault=None):
-        key = (name, corner, fault)
+    def run(name, corner, plant=None):
+        key = (name, corner, plant)
         if key not in done:
-            print(f"simulate the {name} schematic at {corner}" + (f" with {fault}" if fault else ""))
+            print(f"simulate the {name} schematic at {corner}" + (f" with {plant}" if plant else ""))
             folder = tmp_path_factory.mktemp(f"{name}_{corner}")
-            netlist = schematic_copy(kit, name, folder / "netlist", fault)
+            netlist = schematic_copy(kit, name, folder / "netlist", plant)
             deck = mirror.bench_deck(CELLS[name], kit, netlist, corner=corner, vdd=corners()[corner])
             deck = with_saturation_probes(deck, kit, CELLS[name].make())
             done[key] = sim.run(deck, folder / "run", required=FIGURES)
@@ -443,14 +443,14 @@ def test_schematic_copies_its_ratio_with_every_device_saturated(runs, name, corn
     assert figures["vdsat_m1"] == pytest.approx(figures["hand_overdrive_m1"], abs=OVERDRIVE_TOLERANCE_V)
 
 
-@pytest.mark.parametrize("fault, hand", [
+@pytest.mark.parametrize("plant, hand", [
     ("mirror_extra_output_unit.patch", 5 / 4),
     ("mirror_extra_input_unit.patch", 4 / 5),
 ])
-def test_planted_ratio_error_is_reported_at_its_hand_value(runs, fault, hand):
-    figures = runs("cascode_mirror_m", "tt", fault).figures
+def test_planted_ratio_error_is_reported_at_its_hand_value(runs, plant, hand):
+    figures = runs("cascode_mirror_m", "tt", plant).figures
     error = abs(hand - 1) * 100
-    print(f"{fault}: ratio {figures['ratio']:.5f} against {hand} by hand, "
+    print(f"{plant}: ratio {figures['ratio']:.5f} against {hand} by hand, "
           f"error {figures['ratio_error_pct']:.3f} % against {error:.1f} %")
     assert figures["ratio"] == pytest.approx(hand, rel=0.01)
     assert figures["ratio_low"] == pytest.approx(hand, rel=0.01)
