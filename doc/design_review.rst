@@ -9,12 +9,12 @@ Findings, and the plan was changed as each finding states. This page keeps the
 project's own account of those findings and, for each one, the test or run that
 covers it.
 
-Only the 1:8 common-centroid PNP array (pnp_cc8_s, pnp_cc8_m and pnp_cc8_l),
-the guard rings, the layout check and the pnp bench with its rows pnp_ratio and
-pnp_ratio_spread exist. Nothing of the reference pair or the
-converter exists yet. A test marked "not yet written"
-below covers nothing today, and the part named with it is the one that will
-write it.
+The primitives exist: the 1:8 common-centroid PNP array, the guard rings, the
+interdigitated differential pair, the cascode mirror, the resistor ladder and
+the unit-cap MIM array, each at three sizes, with the layout check and the
+benches pnp, pair, mirror, ladder and mim. Nothing of the reference pair or the
+converter exists yet. A test marked "not yet written" below covers nothing
+today, and the part named with it is the one that will write it.
 
 Findings of the design review
 -----------------------------
@@ -126,8 +126,10 @@ Findings of the design review
        mode instead of 0.38 V.
      - moderate
      - Each PMOS input pair sits in its own n-well tied to its tail node.
-     - The comparator ramp bench at ss, -25 °C and 3.0 V (converter design
-       benches, not yet written).
+     - The diffpair cells tie their n-well to S (the tail) through an n-tap
+       ring that the layout check finds closed on S. The comparator ramp
+       bench at ss, -25 °C and 3.0 V (converter design benches, not yet
+       written).
    * - 10
      - About 60° of phase margin for A2 with pole splitting at the pass gate
        needs 15 to 50 pF, up to 25,000 µm² of MIM that the area table did not
@@ -165,7 +167,7 @@ the same figures.
      - The 28 % gap between the sets comes from the 0.35 µm width. At 5.73 µm
        the sets agree within 0.93 % at 27 °C.
      - res_combined.sp, res_ngspice.sp
-     - held, the ladder and the drift check are not built yet
+     - held, the ladder uses 5.73 µm units, the drift check is not built yet
    * - 2
      - No run is possible yet. The case holds for the row as the plan words
        it.
@@ -274,7 +276,7 @@ fixed-width rows above are the ones that apply to an extracted netlist. The
 combined card also states that its data came from 1.4 kΩ/sq silicon, so
 neither set is a measurement of the 2 kΩ/sq process.
 
-Rules for the ladder (next issue) and the drift check:
+Rules for the ladder and the drift check:
 
 * The units of Rtop, Rbot and Rvi are 5.73 µm wide, the only width at which
   the two sets agree within 1 % at 27 °C. If area forces a narrower unit, the
@@ -285,10 +287,16 @@ Rules for the ladder (next issue) and the drift check:
 
 The width costs area. Rtop, Rbot and Rvi together are about 600 kΩ, or 300
 squares, which is about 9,850 µm² of resistor body at 5.73 µm and 2,440 µm² at
-2.85 µm (hand estimate, nothing drawn), against 6,000 µm² for every ladder and
+2.85 µm (hand estimate), against 12,000 µm² for every ladder and
 the divider in the area table. The VBG2 divider of several MΩ can't use the
 wide unit, so its ratio to R1 differs between the sets, and the VBG2 solver
 must check its result with both sets' values.
+
+The ladder is now drawn with 5.73 µm units only. res_ladder_m (three strings of
+four 50 kΩ units) covers 14,540 µm² (the CELL.area_um2 figure of ``signoff
+run signoff/primitives.toml``), so the area table's 12,000 µm² for every
+ladder and divider can't hold, and the converter's area budget must carry the
+ladder at its drawn size.
 
 Case 2: start-up rows that pass on a dead reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -117,13 +117,18 @@ the extracted C.
 The mim bench
 -------------
 
-The bench holds B and VSS at 0 V and puts every T port on its own source at
-1.0 V, the middle of the converter's capacitor window. In its control block it
-drives one source at a time with an AC magnitude of 1 at 1 MHz, with the others
-at 0, and takes C_k = -Im(I_k)/(2πf) for each unit. It prints every unit as
-c_tK_ff, their mean as mean_ff, and ratio_error_pct, the largest
-\|C_k/mean - 1\| · 100. The row mim_ratio holds ratio_error_pct of the R+C
-extracted mim_array_m to 0.5 % at every corner.
+The bench holds B and VSS at 0 V and puts every T port on its own source. It
+measures the units twice, first with every top plate at 1.0 V, the middle of
+the converter's capacitor window, then at the corner's supply, the highest
+voltage that a top plate can see. At each level its control block drives one
+source at a time with an AC magnitude of 1 at 1 MHz, with the others at 0, and
+takes C_k = -Im(I_k)/(2πf) for each unit. It prints every unit as
+c_tK_middle_ff and c_tK_supply_ff, the plate voltage it read at each level
+(bias_middle_v, bias_supply_v), the mean at the window middle as mean_ff, the
+largest \|C_k/mean - 1\| · 100 at each level, and ratio_error_pct, the larger
+of the two. The row mim_ratio holds ratio_error_pct of the R+C extracted
+mim_array_m to 0.5 % at every corner. The kit's MIM model has no voltage
+coefficient, so both levels read alike today.
 
 .. list-table:: mim bench on the extracted mim_array_m
    :header-rows: 1
@@ -148,9 +153,9 @@ figure is the systematic error of the layout as Magic extracts it. It holds no
 random mismatch, which the row does not ask for, and no gradient across the
 die.
 
-The bench deck never uses {vdd}, because the array has no supply. A full
-``signoff run`` stops the row with an error for that reason until the row
-states it.
+The figures of the table were run before the bench took its second level. The
+full ``signoff run signoff/primitives.toml`` after that change gave the same
+8.39e-06 % at tt, ss and ff.
 
 Tests
 -----
@@ -173,4 +178,7 @@ on the schematic:
   hand).
 - A stand-in with 50 fF between T0 and T1 reads 50 fF more on those two units
   only, which shows that each source is driven alone.
+- Two stand-ins give T0 a capacitance that rises or falls with its bias. The
+  bench reads each level within 2 % of the hand value and reports the worse
+  one, in both orders, and the plate voltages read back as 1.0 V and 3.3 V.
 - A missing, cut-off, short-ported or open netlist makes the run fail.

@@ -65,16 +65,30 @@ judges what `make` built: DRC, LVS, R+C extraction (parasitics = "rc" on every c
 | pnp_cc8_l | W3p40L3p40 units, 7 x 7 with two dummy rings | E1, E2, B, C |
 | guard_ptap_s/m/l | p-tap guard ring around a 10, 20 or 40 µm square opening | VSS |
 | guard_nwell_s/m/l | n-well guard ring with an n-tap around a 10, 20 or 40 µm square opening | VDD |
+| diffpair_s/m/l | PMOS input pair of pfet_g5v0d10v5 fingers in ABBA order, a dummy at each end, n-well tied to S | INP, INN, D1, D2, S |
+| cascode_mirror_s/m/l | wide-swing cascode mirror of equal units, interdigitated, a dummy at each row end (s and m pfet 1:1, l nfet 1:2) | IN, OUT, VB, S, XIN, XOUT |
+| res_ladder_s/m/l | equal strings of 5.73 µm res_xhigh_po bars in a common-centroid row, a dummy bar at each end | Rg_k at every junction, VSS |
+| mim_array_s/m/l | cap_mim_m3_1 units, an active block centred in a ring of dummy units, each active top plate on its own port | T0 to Tn-1, B, VSS |
 
 In the PNP arrays Q1 (port E1) is the centre unit of a 3 x 3 block and Q2 (port E2) is the eight units around it. Every active unit has the same via in the middle of its emitter under the same met2 band, so Q1 and Q2 see alike wiring. Every base and every dummy emitter is on B. The shared p-tap grid between the units is the collector, and its outer loop is the guard ring and the substrate tie (port C). Each unit is painted to the geometry of the kit's pnp_05v5 device, so Magic extracts it as `sky130_fd_pr__pnp_05v5_W3p40L3p40` (or `_W0p68L0p68`) from its emitter area. doc/pnp_cc8.rst is the arrays' report.
 
+The converter takes its parts from the m sizes. res_ladder_m holds three strings of four 50 kΩ units (Rtop, Rbot and Rvi), mim_array_m sixteen units of about 0.62 pF (the 10 pF timing capacitor, once the level above straps T0 to T15 together), and cascode_mirror_m copies 5 µA 1:1. doc/diffpair.rst, doc/cascode_mirror.rst, doc/res_ladder.rst and doc/mim_array.rst describe each primitive, its sizes and its bench.
+
+| Bench | Cell it judges | Figure | Method |
+|---|---|---|---|
+| pnp | pnp_cc8_m | dvbe_error_pct | equal emitter currents of 2 µA, ΔVBE against VT·ln 8 |
+| pair | diffpair_m | offset_mv | 4 µA tail, drains held equal, the input difference at which the drain currents are equal |
+| mirror | cascode_mirror_m | ratio_error_pct | 5 µA drawn from IN, OUT held at 1.0 V, VB at VDD - 1.8 V |
+| ladder | res_ladder_m | ratio_error_pct | the strings joined in series across VDD, every tap against its ideal fraction |
+| mim | mim_array_m | ratio_error_pct | each top plate driven alone at 1 MHz, with the plates at 1.0 V and at VDD, each unit against the mean |
+
 ## Layout check
 
-`make check-layout` reads each GDS with KLayout's Python module, apart from the generator. It traces the emitters to their port labels, confirms that the centroids of Q1's and Q2's emitters coincide within 0.01 µm, that every dummy site of each ring is filled, and that every guard ring is a closed loop around what it protects. It names each group and ring that it checked.
+`make check-layout` reads each GDS with KLayout's Python module, apart from the generator. It traces nets from the port labels through the conductors and contacts, finds the devices (PNP emitters, MOS gates, resistor bodies and MIM top plates), and sorts them into the matched groups of belcell/checks/layout/layout.toml by the nets of their terminals. It confirms that the centroids of every group's members coincide within 0.01 µm, that the dummies fill their ring (PNP and MIM arrays) or the ends of their row (pair, mirror and ladder) with devices of the active unit's size, and that every guard ring is a closed loop on its net around what it protects. It names each group and ring that it checked.
 
 ## Open items
 
-`signoff run signoff/primitives.toml` ends in `SIGNOFF OPEN` today. Beside the primitives that are not built yet, the LVS items of the six guard rings stay open with a reason that starts with `tool:`, because signoff's LVS refuses a schematic without a device and a bare guard ring has none. The layout check stands in for them. signoff/pending lists every open item, and CI prints it.
+`signoff run signoff/primitives.toml` ends in `SIGNOFF OPEN` today. The LVS items of the six guard rings stay open with a reason that starts with `tool:`, because signoff's LVS refuses a schematic without a device and a bare guard ring has none. The layout check stands in for them. signoff/pending lists every open item, and CI prints it.
 
 ## Layout of the repository
 
