@@ -17,6 +17,26 @@ def format_distance(distance_um, passed):
     return text
 
 
+def hold_centres(cell, centres):
+    """Hold the largest distance between named centres to the limit; return (within, text)."""
+    worst = None
+    for i, (name_a, _, xa, ya) in enumerate(centres):
+        for name_b, _, xb, yb in centres[i + 1:]:
+            squared = (xa - xb) ** 2 + (ya - yb) ** 2
+            if worst is None or squared > worst[0]:
+                worst = (squared, name_a, name_b)
+    limit = cell.to_dbu(CENTROID_LIMIT_UM)
+    within = worst[0] <= limit ** 2
+    distance = format_distance(math.sqrt(worst[0]) * float(cell.dbu), within)
+    if len(centres) == 2:
+        text = f"distance {distance} um"
+    else:
+        text = f"largest distance {distance} um ({worst[1]} to {worst[2]})"
+    if not within:
+        text += f" exceeds {float(CENTROID_LIMIT_UM):.3f} um"
+    return within, text
+
+
 def check_group(cell, group, results):
     name = cell.cell.name
     kind = DEVICE_KINDS[group["kind"]]
@@ -58,27 +78,13 @@ def check_group(cell, group, results):
         y = sum(device.y * device.area for device in own) / area
         centres.append((net, len(own), x, y))
     parts = [f"{net} ({plural(count, 'unit')}) at {cell.at(x, y)}" for net, count, x, y in centres]
-    worst = None
-    for i, (net_a, _, xa, ya) in enumerate(centres):
-        for net_b, _, xb, yb in centres[i + 1:]:
-            squared = (xa - xb) ** 2 + (ya - yb) ** 2
-            if worst is None or squared > worst[0]:
-                worst = (squared, net_a, net_b)
 
     # Hold the largest distance to the limit
     passed = not problems
-    if worst is not None and len(centres) == len(group["nets"]):
-        limit = cell.to_dbu(CENTROID_LIMIT_UM)
-        within = worst[0] <= limit ** 2
+    if len(centres) >= 2 and len(centres) == len(group["nets"]):
+        within, text = hold_centres(cell, centres)
         passed = passed and within
-        distance = math.sqrt(worst[0]) * float(cell.dbu)
-        text = format_distance(distance, within)
-        if len(centres) == 2:
-            parts.append(f"distance {text} um")
-        else:
-            parts.append(f"largest distance {text} um ({worst[1]} to {worst[2]})")
-        if not within:
-            parts[-1] += f" exceeds {float(CENTROID_LIMIT_UM):.3f} um"
+        parts.append(text)
     results.append(Result("group", name, group["name"], passed, ", ".join(problems + parts)))
 
     if "dummy_net" in group:

@@ -1,9 +1,8 @@
 # Matched groups of members on chosen terminals
 
-import math
 
 from belcell.checks.layout.configuration import is_pattern, pattern_matches
-from belcell.checks.layout.groups import CENTROID_LIMIT_UM, format_distance, grid_dummies
+from belcell.checks.layout.groups import grid_dummies, hold_centres
 from belcell.checks.layout.results import Result, plural
 from belcell.checks.layout.rows import find_row, row_dummies
 from belcell.checks.layout.tracing import DEVICE_KINDS, LAYERS
@@ -155,25 +154,12 @@ def check_members(cell, group, siblings, report_strays, results):
 
     # Hold the largest distance to the limit
     parts = [f"{member} ({plural(count, 'unit')}) at {cell.at(x, y)}" for member, count, x, y in centres]
-    worst = None
-    for i, (member_a, _, xa, ya) in enumerate(centres):
-        for member_b, _, xb, yb in centres[i + 1:]:
-            squared = (xa - xb) ** 2 + (ya - yb) ** 2
-            if worst is None or squared > worst[0]:
-                worst = (squared, member_a, member_b)
     passed = not problems
     expected = max(len(group["members"]), 2)
-    if worst is not None and len(centres) == expected:
-        limit = cell.to_dbu(CENTROID_LIMIT_UM)
-        within = worst[0] <= limit ** 2
+    if len(centres) == expected:
+        within, text = hold_centres(cell, centres)
         passed = passed and within
-        text = format_distance(math.sqrt(worst[0]) * float(cell.dbu), within)
-        if len(centres) == 2:
-            parts.append(f"distance {text} um")
-        else:
-            parts.append(f"largest distance {text} um ({worst[1]} to {worst[2]})")
-        if not within:
-            parts[-1] += f" exceeds {float(CENTROID_LIMIT_UM):.3f} um"
+        parts.append(text)
     else:
         passed = False
     if parts:
