@@ -1,6 +1,5 @@
 # Matched groups of members on chosen terminals
 
-
 from belcell.checks.layout.configuration import is_pattern, pattern_matches
 from belcell.checks.layout.groups import grid_dummies, hold_centres
 from belcell.checks.layout.results import Result, plural
