@@ -340,8 +340,15 @@ with an error. belcell's runner raises on both, and signoff voids such a run.
 Not covered
 -----------
 
-Mismatch was not simulated, so this page gives no spread of the ratio. The
-extracted cells were simulated at 27 °C only, as the row asks. At the window
+The row mirror_ratio judges the systematic error only. Over 30 mismatch
+samples of the extracted cascode_mirror_m at tt (``signoff sim
+signoff/primitives.toml mirror --corner tt --samples 30``), the ratio has a
+sigma of 1.53 % at 5 µA (samples from 0.979 to 1.031) and 3.33 % at 0.5 µA
+(0.953 to 1.068). That is far more than the converter's charge and discharge
+mirrors can carry at the low end of the input, where the error budget is
+already near its 5 % (design review, case 3). The converter must use larger
+units, or a lower gm/Id, than cascode_mirror_m has. The extracted cells were
+simulated at 27 °C only, as the row asks. At the window
 edges, OUT at 0.68 V for cascode_mirror_l and 1.25 V for cascode_mirror_m, the
 schematics gave 0.0095 % and 0.0085 % at ss in one run each, and no extracted
 cell was run there.

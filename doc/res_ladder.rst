@@ -253,3 +253,16 @@ it against the card.
   +0.080 % against +0.075 %. ratio_error_pct is the magnitude of the low side.
 - A bench whose netlist is missing, lacks the cell or stops before its last
   units fails.
+
+Mismatch
+--------
+
+The row ladder_ratio judges the systematic error only. Over 30 mismatch samples
+of the extracted res_ladder_m at tt (``signoff sim signoff/primitives.toml
+ladder --corner tt --samples 30``, 12.1 s of CPU), R2/R1 has a sigma of
+0.109 % and R3/R2 of 0.125 %, and ratio_error_pct ranges from 0.033 % to
+0.455 %. Three sigma of R3/R2, the ratio of Rvi to Rbot in the converter, is
+0.375 %, nearly twice the 0.2 % that the converter's error budget allows for
+Rvi against Rbot. No locked row holds the ladder's spread, so the converter's
+own gain rows will show it. Halving that sigma takes four times the resistor
+area at the same width.
