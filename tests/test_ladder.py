@@ -18,6 +18,7 @@ from belcell.kit import KitError
 from belcell.primitives import CELLS, ladder
 from belcell.primitives.ladder import ResistorLadder
 from belcell.templates import render
+from cards import xhigh_card
 
 CASES = Path(__file__).parent / "cases" / "ladder"
 PLANTS = Path(__file__).parent / "cases" / "ladder"
@@ -42,7 +43,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def card(kit):
-    return ladder.xhigh_card(kit)
+    return xhigh_card(kit)
 
 
 def devices(text):
@@ -330,7 +331,7 @@ def test_card_of_the_kit_is_read(card):
 
 def test_card_of_a_made_up_set_is_read(kit, tmp_path):
     print("read a made-up card whose values differ from the kit's")
-    card = ladder.xhigh_card(made_up_kit(kit, tmp_path))
+    card = xhigh_card(made_up_kit(kit, tmp_path))
     print(f"  {card}")
     assert card.sheet == pytest.approx(1100.0)
     assert card.head == pytest.approx(150.0)
@@ -369,7 +370,7 @@ def remove(name):
 def test_garbled_card_fails(kit, tmp_path, label, edit, message):
     print(f"read a card with {label}")
     with pytest.raises(KitError, match=message):
-        ladder.xhigh_card(made_up_kit(kit, tmp_path, edit))
+        xhigh_card(made_up_kit(kit, tmp_path, edit))
 
 
 def test_narrow_width_is_refused(card):

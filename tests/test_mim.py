@@ -16,6 +16,7 @@ from belcell.build import build_cell
 from belcell.primitives import CELLS, mim
 from belcell.primitives.mim import MimArray
 from belcell.templates import render
+from cards import kit_mim_coefficients
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mim"
@@ -58,22 +59,6 @@ def site_of(array, box):
     """The (column, row) whose site holds the centre of a box."""
     x, y = box.centre
     return int(x // array.pitch), int(y // array.pitch)
-
-
-def kit_mim_coefficients(model_lib, section="tt"):
-    """Area (F/um2) and perimeter (F/um) capacitance of cap_mim_m3_1 in one section of the model set."""
-    text = Path(model_lib).read_text()
-    match = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl", text, re.M | re.S)
-    if match is None:
-        raise LookupError(f"{model_lib}: no section {section}")
-    values = {}
-    for include in re.findall(r"^\.include\s+(\S+)", match.group(1), re.M):
-        path = Path(model_lib).parent / include.strip("\"'")
-        for name, value in re.findall(r"\b(camimc|cpmimc)\s*=\s*([-+0-9.eE]+)", path.read_text()):
-            values.setdefault(name, set()).add(float(value))
-    if sorted(values) != ["camimc", "cpmimc"] or any(len(found) != 1 for found in values.values()):
-        raise LookupError(f"{model_lib} section {section}: camimc and cpmimc not found once each: {values}")
-    return values["camimc"].pop(), values["cpmimc"].pop()
 
 
 def hand_unit_ff(coefficients, width_um, length_um):
