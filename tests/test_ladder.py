@@ -3,7 +3,6 @@
 import dataclasses
 import re
 import shutil
-import subprocess
 from fractions import Fraction
 from pathlib import Path
 
@@ -19,6 +18,7 @@ from belcell.primitives import CELLS, ladder
 from belcell.primitives.ladder import ResistorLadder
 from belcell.templates import render
 from cards import xhigh_card
+from plants import apply_plant
 
 CASES = Path(__file__).parent / "cases" / "ladder"
 PLANTS = Path(__file__).parent / "cases" / "ladder"
@@ -438,9 +438,7 @@ def planted(schematic, tmp_path, plant):
     copy = tmp_path / "planted"
     copy.mkdir()
     shutil.copy(schematic, copy / schematic.name)
-    result = subprocess.run(["patch", "-p1", "--forward", "-i", str((PLANTS / plant).resolve())],
-                            cwd=copy, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+    apply_plant(copy, (PLANTS / plant).resolve())
     return copy / schematic.name
 
 

@@ -1,8 +1,6 @@
 # Unit-cap MIM array
 
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -17,6 +15,7 @@ from belcell.primitives import CELLS, mim
 from belcell.primitives.mim import MimArray
 from belcell.templates import render
 from cards import kit_mim_coefficients
+from plants import apply_plant
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mim"
@@ -330,9 +329,7 @@ def runs(tmp_path_factory, kit):
         else:
             netlist = CASES / f"{case}.spice"
         for patch in patches:
-            print(f"  apply {patch} to a copy of {netlist.name}")
-            subprocess.run([shutil.which("patch"), "-p1", "-d", str(folder), "-i",
-                            str(PLANTS / f"mim_unit_{patch}.patch")], check=True)
+            apply_plant(folder, PLANTS / f"mim_unit_{patch}.patch")
         print(f"simulate {netlist_name} at tt from {netlist.name} {' '.join(patches)}")
         required = [f"c_{top.lower()}_{level}_ff" for top in tops(size.make()) for level in LEVELS]
         required += FIGURES

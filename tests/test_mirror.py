@@ -1,8 +1,6 @@
 # Cascode mirror generator and bench
 
 import re
-import shutil
-import subprocess
 import tomllib
 from fractions import Fraction
 from pathlib import Path
@@ -16,6 +14,7 @@ from belcell.geometry import GeometryError
 from belcell.primitives import CELLS, mirror
 from belcell.primitives.mirror import CascodeMirror, interdigitation
 from belcell.templates import render
+from plants import apply_plant
 
 ROOT = Path(__file__).resolve().parents[1]
 PLANTS = ROOT / "tests" / "cases" / "mirror"
@@ -366,12 +365,7 @@ def schematic_copy(kit, name, folder, plant=None):
     netlist = folder / f"{name}.spice"
     netlist.write_text(CELLS[name].make().schematic(kit))
     if plant:
-        if shutil.which("patch") is None:
-            pytest.fail("patch is not on PATH")
-        done = subprocess.run(["patch", "--batch", "--forward", "-p1", "-d", str(folder),
-                               "-i", str(PLANTS / plant)], capture_output=True, text=True)
-        print(done.stdout + done.stderr)
-        assert done.returncode == 0, f"{plant} does not apply"
+        apply_plant(folder, PLANTS / plant)
     return netlist
 
 
