@@ -17,6 +17,13 @@ def format_distance(distance_um, passed):
     return text
 
 
+def centre_of(devices):
+    """Area-weighted centroid of devices."""
+    area = sum(device.area for device in devices)
+    return (sum(device.x * device.area for device in devices) / area,
+            sum(device.y * device.area for device in devices) / area)
+
+
 def hold_centres(cell, centres):
     """Hold the largest distance between named centres to the limit; return (within, text)."""
     worst = None
@@ -73,10 +80,7 @@ def check_group(cell, group, results):
     # Compare every pair of centroids
     centres = []
     for net, own in found:
-        area = sum(device.area for device in own)
-        x = sum(device.x * device.area for device in own) / area
-        y = sum(device.y * device.area for device in own) / area
-        centres.append((net, len(own), x, y))
+        centres.append((net, len(own), *centre_of(own)))
     parts = [f"{net} ({plural(count, 'unit')}) at {cell.at(x, y)}" for net, count, x, y in centres]
 
     # Hold the largest distance to the limit

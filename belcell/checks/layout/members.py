@@ -1,7 +1,7 @@
 # Matched groups of members on chosen terminals
 
 from belcell.checks.layout.configuration import is_pattern, pattern_matches
-from belcell.checks.layout.groups import grid_dummies, hold_centres
+from belcell.checks.layout.groups import centre_of, grid_dummies, hold_centres
 from belcell.checks.layout.results import Result, plural
 from belcell.checks.layout.rows import find_row, row_dummies
 from belcell.checks.layout.tracing import DEVICE_KINDS, LAYERS
@@ -70,12 +70,6 @@ def label_problems(cell, group):
             else:
                 problems.append(f"net {entry} has no label")
     return problems
-
-
-def centre_of(devices):
-    area = sum(device.area for device in devices)
-    return (sum(device.x * device.area for device in devices) / area,
-            sum(device.y * device.area for device in devices) / area)
 
 
 def check_members(cell, group, siblings, report_strays, results):
