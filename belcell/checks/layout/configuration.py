@@ -42,6 +42,13 @@ def _positive_integer(value):
     return isinstance(value, int) and not isinstance(value, bool) and value > 0
 
 
+def _validate_rings_form(where, group):
+    block = group["active_block"]
+    _expect(isinstance(block, list) and len(block) == 2 and all(_positive_integer(n) for n in block),
+            f"{where}: active_block must be two positive integers [columns, rows]")
+    _expect(_positive_integer(group["dummy_rings"]), f"{where}: dummy_rings must be a positive integer")
+
+
 def _named_entry(cell_name, entry, what, keys, seen):
     """Check the name and keys of one group or ring; return where it stands, for messages."""
     _expect(isinstance(entry, dict) and isinstance(entry.get("name"), str),
@@ -88,11 +95,7 @@ def validate_cell(cell):
             _expect(isinstance(group["dummy_net"], str) and group["dummy_net"]
                     and group["dummy_net"] not in nets,
                     f"{where}: dummy_net must be a net name outside nets")
-            block = group["active_block"]
-            _expect(isinstance(block, list) and len(block) == 2 and all(_positive_integer(n) for n in block),
-                    f"{where}: active_block must be two positive integers [columns, rows]")
-            _expect(_positive_integer(group["dummy_rings"]),
-                    f"{where}: dummy_rings must be a positive integer")
+            _validate_rings_form(where, group)
 
     # Check ring declarations
     for ring in rings:
@@ -172,10 +175,7 @@ def _validate_members(where, group):
     elif grid_keys:
         _expect(grid_keys == DUMMY_KEYS,
                 f"{where}: dummy_net goes with dummy_ends, or with active_block and dummy_rings")
-        block = group["active_block"]
-        _expect(isinstance(block, list) and len(block) == 2 and all(_positive_integer(n) for n in block),
-                f"{where}: active_block must be two positive integers [columns, rows]")
-        _expect(_positive_integer(group["dummy_rings"]), f"{where}: dummy_rings must be a positive integer")
+        _validate_rings_form(where, group)
     if "dummy_net" in group:
         dummy = group["dummy_net"]
         _expect(isinstance(dummy, str) and NET_NAME.fullmatch(dummy) is not None,
