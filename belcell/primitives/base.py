@@ -4,6 +4,11 @@ from abc import ABC, abstractmethod
 from dataclasses import dataclass, field
 
 
+def microns(nm):
+    """A length in nm as SPICE writes it in um."""
+    return f"{nm / 1000:g}"
+
+
 class Primitive(ABC):
     """A drawn cell with its name, ports, layout and schematic."""
 

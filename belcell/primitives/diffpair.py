@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from belcell.geometry import Box, Layout, tap_ring
-from belcell.primitives.base import Primitive, Size
+from belcell.primitives.base import Primitive, Size, microns
 from belcell.templates import render
 
 BUS_WIDTH = 600
@@ -260,7 +260,7 @@ class DiffPair(Primitive):
             devices.append((f"{finger.role}{finger.index}", drain, finger.gate, source))
         return render("diffpair.spice.j2", cell=self.name, ports=self.ports,
                       model=kit.devices["pfet_5v"], devices=devices,
-                      w=f"{self.width / 1000:g}", l=f"{self.length / 1000:g}")
+                      w=microns(self.width), l=microns(self.length))
 
 
 BENCH = "pair"

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from belcell.geometry import Box, Layout, tap_ring
-from belcell.primitives.base import Primitive, Size
+from belcell.primitives.base import Primitive, Size, microns
 from belcell.templates import render
 
 STUB_LENGTH = 1500
@@ -122,8 +122,8 @@ class MimArray(Primitive):
     def schematic(self, kit):
         devices = [(f"c_{column}_{row}", net) for column, row, net in self.sites()]
         return render("mim_array.spice.j2", cell=self.name, ports=self.ports,
-                      model=kit.devices["mim"], width=f"{self.unit / 1000:g}",
-                      length=f"{self.unit / 1000:g}", devices=devices)
+                      model=kit.devices["mim"], width=microns(self.unit),
+                      length=microns(self.unit), devices=devices)
 
 
 BENCH = "mim"

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from belcell.geometry import Box, GeometryError, Layout, tap_ring
-from belcell.primitives.base import Primitive, Size
+from belcell.primitives.base import Primitive, Size, microns
 from belcell.templates import render
 
 TAP_WIDTH = 600
@@ -365,10 +365,6 @@ class CascodeMirror(Primitive):
         return render("cascode_mirror.spice.j2", cell=self.name, ports=self.ports, model=model,
                       fingers=self.fingers(kit), body="S", width=microns(self.width),
                       length=microns(self.length))
-
-
-def microns(nm):
-    return f"{nm / 1000:g}"
 
 
 BENCH = "mirror"
