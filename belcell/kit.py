@@ -264,6 +264,10 @@ SKY130_RESISTOR_BARS = {
 }
 
 
+# Folders of the kit's two model sets under libs.tech
+MODEL_SETS = {"combined": "combined", "ngspice": "ngspice"}
+
+
 @dataclass(frozen=True)
 class Kit:
     name: str
@@ -285,7 +289,17 @@ class Kit:
 
     @property
     def model_lib(self):
-        return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+        return self.model_set("combined")
+
+    def model_set(self, name):
+        """Path of one of the kit's SPICE model sets.
+
+        signoff loads the combined set. The ngspice set is the one that applies
+        the temperature coefficients of res_xhigh_po (skywater-pdk issue 169).
+        """
+        if name not in MODEL_SETS:
+            raise KitError(f"unknown model set {name!r}; known: {', '.join(MODEL_SETS)}")
+        return self.root / "libs.tech" / MODEL_SETS[name] / "sky130.lib.spice"
 
     def check(self):
         if not self.magicrc.is_file():
