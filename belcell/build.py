@@ -6,6 +6,7 @@ from pathlib import Path
 
 from belcell import kit as kits
 from belcell import magic, tcl
+from belcell.blocks import refpair
 from belcell.primitives import CELLS, MODULES
 
 
@@ -42,6 +43,16 @@ def build_benches(out, kit):
         (folder / f"{module.BENCH}.sp").write_text(module.bench_deck(judged[0], kit, netlist))
 
 
+def build_blocks(out, kit):
+    """Write the block schematics and their benches; the blocks have no layout yet."""
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "benches").mkdir(parents=True, exist_ok=True)
+    netlist = out / "spice" / f"{refpair.NAME}.spice"
+    netlist.write_text(refpair.RefPair().schematic(kit))
+    for bench, deck in refpair.BENCHES.items():
+        (out / "benches" / f"{bench}.sp").write_text(deck(kit, netlist))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m belcell.build")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
@@ -61,6 +72,8 @@ def main(argv=None):
     if not args.cells:
         print("build benches", flush=True)
         build_benches(out, kit)
+        print(f"build {refpair.NAME} schematic and benches", flush=True)
+        build_blocks(out, kit)
     return 0
 
 

@@ -181,6 +181,7 @@ SKY130_DEVICES = {
     "pnp_0p68": "sky130_fd_pr__pnp_05v5_W0p68L0p68",
     "pfet_5v": "sky130_fd_pr__pfet_g5v0d10v5",
     "res_xhigh_5p73": "sky130_fd_pr__res_xhigh_po_5p73",
+    "res_xhigh_0p69": "sky130_fd_pr__res_xhigh_po_0p69",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
     "nfet_5v": "sky130_fd_pr__nfet_g5v0d10v5",
 }
@@ -258,10 +259,47 @@ SKY130_PNP_UNITS = {
 }
 
 
+@dataclass(frozen=True)
+class ResistorLaw:
+    """Typical value of a poly resistor from its drawn size, as the kit's model card states it.
+
+    Widths and lengths are in um. The law leaves out the narrow-width term,
+    so it holds from narrow_width up.
+    """
+
+    sheet: float               # ohm per square of body
+    length_offset: float       # leff = l - length_offset
+    width_offset: float        # weff = w - width_offset
+    head: float                # each head is head / (weff + head_width)
+    head_width: float
+    narrow_width: float
+
+    def ohms(self, width, length):
+        effective = self._effective_width(width)
+        return (self.sheet * (length - self.length_offset) / effective
+                + 2 * self.head / (effective + self.head_width))
+
+    def length(self, width, ohms):
+        """Body length in um that gives a resistance, heads included."""
+        effective = self._effective_width(width)
+        body = ohms - 2 * self.head / (effective + self.head_width)
+        if body <= 0:
+            raise KitError(f"{ohms} ohm is less than the heads of a {width} um resistor")
+        return body * effective / self.sheet + self.length_offset
+
+    def _effective_width(self, width):
+        if width < self.narrow_width:
+            raise KitError(f"width {width} um is under the {self.narrow_width} um the law covers")
+        return width - self.width_offset
+
+
 # Every timing resistor is built from the 5.73 um res_xhigh_po (design review, case 11)
 SKY130_RESISTOR_BARS = {
     "xhigh_5p73": ResistorBar(device="res_xhigh_5p73", width=5730, extracted_extra=160),
 }
+
+SKY130_XHIGH = ResistorLaw(sheet=2000.0, length_offset=0.0592, width_offset=0.056,
+                           head=188.2, head_width=1.41, narrow_width=0.69)
 
 
 # Folders of the kit's two model sets under libs.tech
@@ -278,6 +316,7 @@ class Kit:
     devices: dict = field(default_factory=dict)
     pnp_units: dict = field(default_factory=dict)
     resistor_bars: dict = field(default_factory=dict)
+    xhigh: ResistorLaw = None
 
     @property
     def grid_nm(self):
@@ -313,7 +352,7 @@ class Kit:
 KITS = {
     "sky130A": dict(rules=SKY130_RULES, magic_layers=SKY130_MAGIC, gds_layers=SKY130_GDS,
                     devices=SKY130_DEVICES, pnp_units=SKY130_PNP_UNITS,
-                    resistor_bars=SKY130_RESISTOR_BARS),
+                    resistor_bars=SKY130_RESISTOR_BARS, xhigh=SKY130_XHIGH),
 }
 
 

@@ -1,0 +1,212 @@
+# Reference pair
+
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+from belcell.templates import render
+
+NAME = "refpair"
+PORTS = ("VDD", "VSS", "VBG1", "VBG2", "pbias")
+SIZING = Path(__file__).with_name("refpair_sizing.toml")
+
+# PTAT core and legs
+CORE_RATIO = 8
+QA_UNITS = 1
+CORE_WIDTH = 5.73
+DIVIDER_WIDTH = 0.69
+
+# Mirror unit, two per branch
+MIRROR = dict(w=2, l=8)
+MIRROR_FINGERS = 2
+
+# A1
+PAIR = dict(w=8, l=4)
+PAIR_FINGERS = 4
+LOAD = dict(w=2, l=8)
+LOAD_FINGERS = 1
+COMPENSATION = dict(w=30, l=30)
+
+# Cascode bias diode
+CASCODE_DIODE = dict(w=1, l=16)
+
+# Start-up
+SENSE_PULLDOWN = dict(w=1, l=1)
+SENSE_FINGERS = 1
+KICK = dict(w=1, l=4)
+
+# Bench
+DC_RELTOL = 1e-6
+DC_VNTOL = 1e-8
+SWEEP_TEMPS = (-25, -15, -5, 5, 15, 25, 27, 35, 45, 55, 65, 75)
+SWEEP_RAMP_US = 1.0
+SWEEP_SETTLE_US = 150.0
+SWEEP_WINDOW_US = 30.0
+SWEEP_DRIFT_V = 20e-6
+NOMINAL_TEMP = 27
+RAMPS_US = {"slow": 1000.0, "fast": 1.0}
+SETTLE_WINDOW_US = 300.0
+SETTLE_BAND = 0.01
+TIME_STEP_US = 0.5
+
+# A DC point below these is a core that has not started
+LIVE_VBG1 = 1.0
+LIVE_VBG2 = 0.5
+
+
+# Keys of the solver's table, and the figures it writes beside them for the reader
+SOLVER_KEYS = {"r1": "r1_ohm", "ra_ratio": "ra_over_r1", "rb_ratio": "rb_over_r1",
+               "rc_ratio": "rc_over_r1", "tap": "tap", "qb_units": "nb"}
+SOLVER_NOTES = {"divider_share", "ra_ohm", "rb_ohm", "rc1_ohm", "rc2_ohm", "residual_pct"}
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sizing:
+    """Resistor ratios, divider tap and Qb count of the two legs."""
+
+    r1: float
+    ra_ratio: float
+    rb_ratio: float
+    rc_ratio: float
+    tap: float
+    qb_units: int
+
+    @classmethod
+    def load(cls, path=SIZING):
+        """Read the table that python3 -m belcell.sizing.vbg2 --write makes."""
+        try:
+            data = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise SizingError(f"cannot read sizing {path}: {error}") from None
+        table = data.get("vbg2")
+        if not isinstance(table, dict):
+            raise SizingError(f"{path}: no [vbg2] table")
+        missing = sorted(set(SOLVER_KEYS.values()) - set(table))
+        unknown = sorted(set(table) - set(SOLVER_KEYS.values()) - SOLVER_NOTES)
+        if missing or unknown:
+            raise SizingError(f"{path}: missing {missing}, unknown {unknown}")
+        sizing = cls(**{name: table[key] for name, key in SOLVER_KEYS.items()})
+        sizing.check()
+        return sizing
+
+    def check(self):
+        if not isinstance(self.qb_units, int) or isinstance(self.qb_units, bool) \
+                or self.qb_units < 1:
+            raise SizingError(f"qb_units must be a whole count of at least 1, not {self.qb_units!r}")
+        for name in ("r1", "ra_ratio", "rb_ratio", "rc_ratio"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+                raise SizingError(f"{name} must be a positive number, not {value!r}")
+        if not isinstance(self.tap, (int, float)) or not 0 < self.tap < 1:
+            raise SizingError(f"tap must lie between 0 and 1, not {self.tap!r}")
+
+    def resistors(self):
+        """Each resistor's value in ohm and its width in um."""
+        divider = self.rc_ratio * self.r1
+        return {
+            "R1": (self.r1, CORE_WIDTH),
+            "Ra": (self.ra_ratio * self.r1, CORE_WIDTH),
+            "Rb": (self.rb_ratio * self.r1, CORE_WIDTH),
+            "Rc1": ((1 - self.tap) * divider, DIVIDER_WIDTH),
+            "Rc2": (self.tap * divider, DIVIDER_WIDTH),
+        }
+
+
+def device(name, nodes, model, **params):
+    return dict(name=name, nodes=" ".join(nodes), model=model,
+                params=" ".join(f"{key}={value:g}" for key, value in params.items()))
+
+
+def repeat(prefix, count, nodes, model, params=None):
+    return [device(f"{prefix}_{index}", nodes, model, **(params or {})) for index in range(count)]
+
+
+class RefPair:
+    """PTAT core with a 1:8 PNP array, A1, cascoded PMOS mirrors, two legs and a start-up."""
+
+    name = NAME
+    ports = PORTS
+
+    def __init__(self, sizing=None):
+        self.sizing = sizing or Sizing.load()
+
+    def groups(self, kit):
+        pnp = kit.devices["pnp_3p40"]
+        pfet = kit.devices["pfet_5v"]
+        nfet = kit.devices["nfet_5v"]
+        sizing = self.sizing
+        models = {CORE_WIDTH: kit.devices["res_xhigh_5p73"],
+                  DIVIDER_WIDTH: kit.devices["res_xhigh_0p69"]}
+
+        def resistor(name, first, second):
+            ohms, width = sizing.resistors()[name]
+            return device(f"R{name[1:]}", (first, second, "VSS"), models[width],
+                          l=round(kit.xhigh.length(width, ohms), 2))
+
+        def branch(index, output):
+            return (repeat(f"MP{index}", MIRROR_FINGERS, (f"S{index}", "pbias", "VDD", "VDD"),
+                           pfet, MIRROR)
+                    + repeat(f"MC{index}", MIRROR_FINGERS, (output, "pcas", f"S{index}", "VDD"),
+                             pfet, MIRROR))
+
+        groups = [
+            ("PTAT core", [device("Q1", ("VSS", "VSS", "E1"), pnp)]
+             + repeat("Q2", CORE_RATIO, ("VSS", "VSS", "E2"), pnp)
+             + [resistor("R1", "N2", "E2")]),
+            ("Mirror master, set by the second stage of A1", branch(0, "pbias")),
+            ("Core copies", branch(1, "E1") + branch(2, "N2")),
+            ("Leg 1", branch(3, "VBG1") + [resistor("Ra", "VBG1", "EA")]
+             + repeat("QA", QA_UNITS, ("VSS", "VSS", "EA"), pnp)),
+            ("Leg 2 and the VBG2 divider", branch(4, "Y") + [resistor("Rb", "Y", "EB")]
+             + repeat("QB", sizing.qb_units, ("VSS", "VSS", "EB"), pnp)
+             + [resistor("Rc1", "Y", "VBG2"), resistor("Rc2", "VBG2", "VSS")]),
+            ("A1 tail", repeat("MT", MIRROR_FINGERS, ("T", "pbias", "VDD", "VDD"), pfet, MIRROR)),
+            ("A1 input pair in its own n-well on the tail",
+             repeat("MA", PAIR_FINGERS, ("D1", "E1", "T", "T"), pfet, PAIR)
+             + repeat("MB", PAIR_FINGERS, ("O1", "N2", "T", "T"), pfet, PAIR)),
+            ("A1 load and second stage",
+             repeat("ML1", LOAD_FINGERS, ("D1", "D1", "VSS", "VSS"), nfet, LOAD)
+             + repeat("ML2", LOAD_FINGERS, ("O1", "D1", "VSS", "VSS"), nfet, LOAD)
+             + repeat("MN2", 2 * LOAD_FINGERS, ("pbias", "O1", "VSS", "VSS"), nfet, LOAD)
+             + [device("CC", ("O1", "VSS"), kit.devices["mim"], **COMPENSATION)]),
+            ("Cascode bias",
+             repeat("MN3", 2 * LOAD_FINGERS, ("pcas", "O1", "VSS", "VSS"), nfet, LOAD)
+             + [device("MD", ("pcas", "pcas", "VDD", "VDD"), pfet, **CASCODE_DIODE)]),
+            ("Start-up, off once pcas falls below VBG1 and the sense copy lifts K",
+             [device("MW", ("K", "pcas", "VBG1", "VSS"), nfet, **SENSE_PULLDOWN)]
+             + repeat("MK", SENSE_FINGERS, ("K", "pbias", "VDD", "VDD"), pfet, MIRROR)
+             + [device("MS", ("O1", "K", "VDD", "VDD"), pfet, **KICK)]),
+        ]
+        return groups
+
+    def schematic(self, kit):
+        return render("refpair.spice.j2", cell=self.name, ports=self.ports,
+                      groups=self.groups(kit))
+
+
+def tcsweep_deck(kit, netlist, corner="tt", vdd=None, temps=SWEEP_TEMPS):
+    """The temperature sweep of VBG1, VBG2 and their difference."""
+    temps = list(temps)
+    if temps != sorted(set(temps)) or NOMINAL_TEMP not in temps or len(temps) < 3:
+        raise ValueError(f"sweep temperatures must rise and hold {NOMINAL_TEMP} degC: {temps}")
+    return render("bench_tcsweep.sp.j2", model_lib=kit.model_lib, corner=corner,
+                  netlist=Path(netlist).resolve(), cell=NAME, vdd=vdd, temps=temps,
+                  nominal_index=temps.index(NOMINAL_TEMP), span=temps[-1] - temps[0],
+                  reltol=DC_RELTOL, vntol=DC_VNTOL, ramp=SWEEP_RAMP_US, settle=SWEEP_SETTLE_US,
+                  window=SWEEP_WINDOW_US, drift=SWEEP_DRIFT_V, step=TIME_STEP_US,
+                  live_vbg1=LIVE_VBG1, live_vbg2=LIVE_VBG2)
+
+
+def rampup_deck(kit, netlist, corner="tt", vdd=None, temp=None, ramps_us=None):
+    """Supply ramps of the reference pair against its own live DC point."""
+    return render("bench_rampup.sp.j2", model_lib=kit.model_lib, corner=corner,
+                  netlist=Path(netlist).resolve(), cell=NAME, vdd=vdd, temp=temp,
+                  ramps=ramps_us or RAMPS_US, window=SETTLE_WINDOW_US, band=SETTLE_BAND,
+                  step=TIME_STEP_US, live_vbg1=LIVE_VBG1, live_vbg2=LIVE_VBG2)
+
+
+BENCHES = {"tcsweep": tcsweep_deck, "rampup": rampup_deck}

@@ -1,0 +1,71 @@
+* {{ cell }} temperature sweep of VBG1, VBG2 and VBG1 - VBG2
+.lib {{ model_lib }} {{ corner }}
+.include {{ netlist }}
+{% if vdd is not none %}
+.param vdd={{ vdd }}
+{% endif %}
+
+* Converge tightly, since the default 0.1 % on a node is a third of VBG1's whole bow
+.options reltol={{ reltol }} vntol={{ vntol }}
+
+* Reach each temperature's operating point by a supply ramp. The DC solver needs gmin
+* stepping on this core at every temperature, and there the kit resistor's voltage law
+* can overflow and void the run.
+VDD vdd 0 pwl(0 0 {{ ramp }}u {vdd})
+VSS vss 0 0
+Xdut vdd vss vbg1 vbg2 pbias {{ cell }}
+
+.control
+set num_threads=1
+let swept1 = vector({{ temps | length }})
+let swept2 = vector({{ temps | length }})
+let unsettled = 0
+let dead = 0
+{% for temp in temps %}
+
+* Settle at {{ temp }} degC
+set temp = {{ temp }}
+tran {{ step }}u {{ settle }}u 0 {{ step }}u
+meas tran end1 find v(vbg1) at={{ settle }}u
+meas tran end2 find v(vbg2) at={{ settle }}u
+meas tran early1 find v(vbg1) at={{ settle - window }}u
+meas tran early2 find v(vbg2) at={{ settle - window }}u
+let swept1[{{ loop.index0 }}] = end1
+let swept2[{{ loop.index0 }}] = end2
+if abs(end1 - early1) > {{ drift }} or abs(end2 - early2) > {{ drift }}
+  let unsettled = unsettled + 1
+end
+if end1 < {{ live_vbg1 }} or end2 < {{ live_vbg2 }}
+  let dead = dead + 1
+end
+{% endfor %}
+
+if unsettled > 0 or dead > 0
+  echo "tcsweep: the core is not live and settled at every temperature, so no coefficient is given"
+else
+  let dv = swept1 - swept2
+
+* Box coefficient against the value at {{ temps[nominal_index] }} degC
+  let vbg1_27 = swept1[{{ nominal_index }}]
+  let vbg2_27 = swept2[{{ nominal_index }}]
+  let dv_27 = dv[{{ nominal_index }}]
+  let vbg1_box = (vecmax(swept1) - vecmin(swept1))/vbg1_27/{{ span }}*1e6
+  let vbg2_box = (vecmax(swept2) - vecmin(swept2))/vbg2_27/{{ span }}*1e6
+  let dv_box = (vecmax(dv) - vecmin(dv))/dv_27/{{ span }}*1e6
+
+* Sign each box by the direction from the coldest to the hottest point
+  let vbg2_rise = swept2[{{ temps | length - 1 }}] - swept2[0]
+  let dv_rise = dv[{{ temps | length - 1 }}] - dv[0]
+  let vbg1_tc_ppm = vbg1_box
+  let vbg2_tc_ppm = vbg2_box*vbg2_rise/abs(vbg2_rise)
+  let dv_tc_ppm = dv_box*dv_rise/abs(dv_rise)
+  print vbg1_27
+  print vbg2_27
+  print dv_27
+  print vbg1_tc_ppm
+  print dv_tc_ppm
+  print vbg2_tc_ppm
+end
+.endc
+
+.end
