@@ -49,6 +49,11 @@ SETTLE_WINDOW_US = 300.0
 SETTLE_BAND = 0.01
 TIME_STEP_US = 0.5
 
+# Starting guess of the steady copy's DC point, from the design values
+GUESS_VBG1 = 1.2
+GUESS_VBG2 = 0.75
+GUESS_PBIAS_DROP = 1.5
+
 # A DC point below these is a core that has not started
 LIVE_VBG1 = 1.0
 LIVE_VBG2 = 0.5
@@ -206,7 +211,8 @@ def rampup_deck(kit, netlist, corner="tt", vdd=None, temp=None, ramps_us=None):
     return render("bench_rampup.sp.j2", model_lib=kit.model_lib, corner=corner,
                   netlist=Path(netlist).resolve(), cell=NAME, vdd=vdd, temp=temp,
                   ramps=ramps_us or RAMPS_US, window=SETTLE_WINDOW_US, band=SETTLE_BAND,
-                  step=TIME_STEP_US, live_vbg1=LIVE_VBG1, live_vbg2=LIVE_VBG2)
+                  step=TIME_STEP_US, live_vbg1=LIVE_VBG1, live_vbg2=LIVE_VBG2,
+                  guess_vbg1=GUESS_VBG1, guess_vbg2=GUESS_VBG2, guess_pbias_drop=GUESS_PBIAS_DROP)
 
 
 BENCHES = {"tcsweep": tcsweep_deck, "rampup": rampup_deck}

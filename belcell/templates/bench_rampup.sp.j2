@@ -8,9 +8,10 @@
 .param vdd={{ vdd }}
 {% endif %}
 
-* Reference copy on a steady supply
+* Reference copy on a steady supply, guided to the live core for its DC point
 VDDref vdd_ref 0 {vdd}
 Xref vdd_ref 0 vbg1_ref vbg2_ref pbias_ref {{ cell }}
+.nodeset v(vbg1_ref)={{ guess_vbg1 }} v(vbg2_ref)={{ guess_vbg2 }} v(pbias_ref)={vdd-{{ guess_pbias_drop }}}
 
 
 * One copy for each supply ramp
