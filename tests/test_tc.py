@@ -558,7 +558,7 @@ def test_fit_takes_exactly_five_temperatures():
 # Bench output
 
 def case_log():
-    return (CASES / "complete.log").read_text()
+    return (CASES / "complete.txt").read_text()
 
 
 def drop(*names):

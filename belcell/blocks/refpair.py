@@ -1,5 +1,6 @@
 # Reference pair
 
+import math
 import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -17,15 +18,15 @@ CORE_WIDTH = 5.73
 DIVIDER_WIDTH = 0.69
 
 # Mirror unit, two per branch
-MIRROR = dict(w=2, l=8)
-MIRROR_FINGERS = 2
+MIRROR = dict(w=4, l=16)
+MIRROR_FINGERS = 4
 
 # A1
-PAIR = dict(w=8, l=4)
-PAIR_FINGERS = 4
+PAIR = dict(w=8, l=8)
+PAIR_FINGERS = 8
 LOAD = dict(w=2, l=8)
-LOAD_FINGERS = 1
-COMPENSATION = dict(w=30, l=30)
+LOAD_FINGERS = 4
+COMPENSATION = dict(w=60, l=60)
 
 # Cascode bias diode
 CASCODE_DIODE = dict(w=1, l=16)
@@ -85,7 +86,7 @@ class Sizing:
         """Read the table that python3 -m belcell.sizing.vbg2 --write makes."""
         try:
             data = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
             raise SizingError(f"cannot read sizing {path}: {error}") from None
         table = data.get("vbg2")
         if not isinstance(table, dict):
@@ -104,7 +105,8 @@ class Sizing:
             raise SizingError(f"qb_units must be a whole count of at least 1, not {self.qb_units!r}")
         for name in ("r1", "ra_ratio", "rb_ratio", "rc_ratio"):
             value = getattr(self, name)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            if not isinstance(value, (int, float)) or isinstance(value, bool) \
+                    or not math.isfinite(value) or value <= 0:
                 raise SizingError(f"{name} must be a positive number, not {value!r}")
         if not isinstance(self.tap, (int, float)) or not 0 < self.tap < 1:
             raise SizingError(f"tap must lie between 0 and 1, not {self.tap!r}")
@@ -208,9 +210,13 @@ def tcsweep_deck(kit, netlist, corner="tt", vdd=None, temps=SWEEP_TEMPS):
 
 def rampup_deck(kit, netlist, corner="tt", vdd=None, temp=None, ramps_us=None):
     """Supply ramps of the reference pair against its own live DC point."""
+    ramps_us = RAMPS_US if ramps_us is None else dict(ramps_us)
+    if not ramps_us or any(not (isinstance(time, (int, float)) and math.isfinite(time)
+                                and time > 0) for time in ramps_us.values()):
+        raise ValueError(f"ramp times must be positive numbers of us: {ramps_us}")
     return render("bench_rampup.sp.j2", model_lib=kit.model_lib, corner=corner,
                   netlist=Path(netlist).resolve(), cell=NAME, vdd=vdd, temp=temp,
-                  ramps=ramps_us or RAMPS_US, window=SETTLE_WINDOW_US, band=SETTLE_BAND,
+                  ramps=ramps_us, window=SETTLE_WINDOW_US, band=SETTLE_BAND,
                   step=TIME_STEP_US, live_vbg1=LIVE_VBG1, live_vbg2=LIVE_VBG2,
                   guess_vbg1=GUESS_VBG1, guess_vbg2=GUESS_VBG2, guess_pbias_drop=GUESS_PBIAS_DROP)
 

@@ -23,19 +23,20 @@ let unsettled = 0
 let dead = 0
 {% for temp in temps %}
 
-* Settle at {{ temp }} degC
+* Settle at {{ temp }} degC, and hold the last stretch still
 set temp = {{ temp }}
 tran {{ step }}u {{ settle }}u 0 {{ step }}u
-meas tran end1 find v(vbg1) at={{ settle }}u
-meas tran end2 find v(vbg2) at={{ settle }}u
-meas tran early1 find v(vbg1) at={{ settle - window }}u
-meas tran early2 find v(vbg2) at={{ settle - window }}u
-let swept1[{{ loop.index0 }}] = end1
-let swept2[{{ loop.index0 }}] = end2
-if abs(end1 - early1) > {{ drift }} or abs(end2 - early2) > {{ drift }}
+{% set k = loop.index0 %}
+meas tran end1_{{ k }} find v(vbg1) at={{ settle }}u
+meas tran end2_{{ k }} find v(vbg2) at={{ settle }}u
+meas tran swing1_{{ k }} pp v(vbg1) from={{ settle - window }}u to={{ settle }}u
+meas tran swing2_{{ k }} pp v(vbg2) from={{ settle - window }}u to={{ settle }}u
+let swept1[{{ k }}] = end1_{{ k }}
+let swept2[{{ k }}] = end2_{{ k }}
+if swing1_{{ k }} > {{ drift }} or swing2_{{ k }} > {{ drift }}
   let unsettled = unsettled + 1
 end
-if end1 < {{ live_vbg1 }} or end2 < {{ live_vbg2 }}
+if end1_{{ k }} < {{ live_vbg1 }} or end2_{{ k }} < {{ live_vbg2 }}
   let dead = dead + 1
 end
 {% endfor %}
