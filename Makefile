@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: all test unit check-layout signoff characterize clean
+.PHONY: all test unit check-layout signoff characterize study clean
 
 all:
 	$(PYTHON) -m belcell.build --out $(BUILD)
@@ -18,10 +18,16 @@ check-layout:
 
 signoff:
 	signoff run signoff/primitives.toml
+	signoff run signoff/refpair.toml
 
 characterize: all
 	signoff extract signoff/primitives.toml pnp_cc8_s pnp_cc8_m pnp_cc8_l
 	$(PYTHON) -m belcell.characterize --netlists $(BUILD)/extracted --out $(BUILD)/characterize
+
+study:
+	$(PYTHON) -m belcell.sizing.tc --out $(BUILD)/study/tc
+	$(PYTHON) -m belcell.sizing.vbg2 --tc $(BUILD)/study/tc/tc.json --out $(BUILD)/study/vbg2 \
+		--write belcell/blocks/refpair_sizing.toml
 
 clean:
 	rm -rf $(BUILD) spec

@@ -12,7 +12,9 @@ covers it.
 The primitives exist: the 1:8 common-centroid PNP array, the guard rings, the
 interdigitated differential pair, the cascode mirror, the resistor ladder and
 the unit-cap MIM array, each at three sizes, with the layout check and the
-benches pnp, pair, mirror, ladder and mim. Nothing of the reference pair or the
+benches pnp, pair, mirror, ladder and mim. The reference pair exists as a
+schematic with its benches tcsweep and rampup, its resistor ratios come from
+the VBG2 solver, and doc/refpair.rst reports that study. Nothing of the
 converter exists yet. A test marked "not yet written" below covers nothing
 today, and the part named with it is the one that will write it.
 
@@ -38,9 +40,15 @@ Findings of the design review
        the leg current. Node Y sits near 0.9 to 1.0 V, and the sizing is fitted
        from -25 to 75 °C with VEB(I, T) simulated on the kit, holding I_Qb
        above 0.5 µA at -25 °C at every corner.
-     - The VBG2 solver's tests (temperature coefficient study, not yet
-       written). The refpair rows dv_tracking and vbg2_sign (reference pair,
-       not yet built). The drift check (not yet written).
+     - tests/test_vbg2.py: the divider share just past a tenth and I_Qb just
+       under 0.5 µA at -25 °C are refused (test_divider_share_limit,
+       test_cold_qb_current_limit, test_divider_share_past_the_limit_fails,
+       test_cold_qb_current_past_the_limit_fails), and a solve on the kit card
+       meets both at every corner (test_card_solve_meets_its_limits). The
+       solved design keeps I_Qb at 1.43 µA at -25 °C and the share at 0.064
+       or less (doc/refpair.rst). The schematic items of the refpair rows
+       dv_tracking and vbg2_sign pass at tt, ss and ff; the rows themselves
+       wait for the layout. The drift check (not yet written).
    * - 2
      - A 10 µA two-stage comparator switched in 10.3 ns on an 80 mV step but
        needed 43 ns on the full-scale ramp and 90 ns on the 10 % ramp. That is
@@ -82,10 +90,14 @@ Findings of the design review
      - The fault is a [[fault]] of refpair that must fail dv_tracking in a DC
        sweep. The drift check fails with its own reason when vbg1 is out of
        range or FOUT has no edges.
-     - The pnp_ratio fault entry of refpair (reference pair, not yet added).
-       A test of the drift check with a dead reference (drift check, not yet
-       written). The primitives row pnp_ratio of this issue measures the
-       array's ΔVBE and does not exercise this fault.
+     - tests/test_refpair_benches.py: the refpair benches give no figure for
+       a dead reference (test_sweep_refuses with the dead cases,
+       test_ramp_with_a_dead_dc_point_gives_no_figure), so a dead core fails
+       its rows rather than passing as settled. The pnp_ratio fault entry of
+       refpair (reference pair layout, not yet added). A test of the drift
+       check with a dead reference (drift check, not yet written). The
+       primitives row pnp_ratio measures the array's ΔVBE and does not
+       exercise this fault.
    * - 6
      - Halving the ladder unit halves Rtop, Rbot and Rvi together. f doubles,
        but f_ideal doubles with the measured R, so gain_error does not move.
@@ -169,10 +181,11 @@ the same figures.
      - res_combined.sp, res_ngspice.sp
      - held, the ladder uses 5.73 µm units, the drift check is not built yet
    * - 2
-     - No run is possible yet. The case holds for the row as the plan words
-       it.
-     - none
-     - held, the reference pair is not built yet
+     - The rampup bench takes its final values from the DC point of a copy on
+       a steady supply and gives no figure when that point is not live or a
+       ramp ends more than 1 % off it (doc/refpair.rst, Benches).
+     - tests/test_refpair_benches.py (ramp cases)
+     - held on the schematic, the rows wait for the layout
    * - 3
      - A one-sided 1 % error moves the period by 0.505 %, equal and opposite
        errors by 0.010 %. The low-end budget sums to 5.1 %.
@@ -180,9 +193,12 @@ the same figures.
      - held, the converter is not built yet
    * - 4
      - R1's drift moves VEB by -1.74 mV at -25 °C and +2.03 mV at 75 °C, a
-       slope of +30.9 ppm/°C on 1.22 V.
-     - veb_r1_drift.sp
-     - held, the reference pair is not built yet
+       slope of +30.9 ppm/°C on 1.22 V. The VBG2 solver fits Ra/R1 between
+       the two model sets: VBG1 is -20.3 ppm/°C on the combined set and +20.3
+       on the ngspice set at tt, but +37.6 on the ngspice set at ss.
+     - veb_r1_drift.sp, the solver run in doc/refpair.rst
+     - missed at ss on the ngspice set by the solver's model; the own sweep
+       on that set comes with the layout
 
 Case 1: resistor scale on the two model sets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -304,10 +320,9 @@ Case 2: start-up rows that pass on a dead reference
 startup_slow and startup_fast measure the time until VBG1 and VBG2 are within
 1 % of their final values. If the ramp bench takes the final values from the
 end of the same transient, a reference that never starts is within 1 % of its
-own dead values at once, and both rows pass. Nothing of the reference pair
-exists, so no run was made.
+own dead values at once, and both rows pass.
 
-Rules for the ramp bench (reference pair):
+Rules for the ramp bench (reference pair), as the second review set them:
 
 * The final values of VBG1 and VBG2 come from a DC operating point of the same
   netlist at the same corner, supply and temperature.
@@ -317,6 +332,14 @@ Rules for the ramp bench (reference pair):
 * The bench fails if VBG1 or VBG2 does not end within 1 % of those values.
 * A test runs the bench on a copy with the start-up circuit removed (a patch
   under tests/faults/) and must see both rows fail.
+
+What was built differs in two points. The live window is on VBG1 (at least
+1.0 V) and VBG2 (at least 0.5 V), not on I_P, because the bench sees only the
+cell's ports. The copy without start-up is a planted test input
+(tests/cases/refpair/startup_removed.patch) that
+test_ramp_gives_no_figure_without_the_start_up applies to the rendered
+schematic, not a [[fault]] entry, since signoff can't judge a row of a cell
+with no layout. That test sees neither settling time given at tt, 27 °C.
 
 Case 3: mismatch at the low end of the input
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -13,6 +13,7 @@ from belcell import sim
 from belcell.blocks import refpair
 from belcell.blocks.refpair import RefPair, Sizing, SizingError
 from cards import xhigh_card
+from plants import apply_plant
 
 CASES = Path(__file__).parent / "cases" / "refpair"
 CORNER = "tt"
@@ -537,3 +538,20 @@ def test_schematic_uses_only_spec_devices(kit):
               f"sized {notes[note]} ohm")
         assert ohms == pytest.approx(notes[note], rel=1e-4), name
         assert by_card == pytest.approx(notes[note], rel=1e-4), name
+
+
+# Run the ramp bench on the schematic without its start-up
+
+def test_ramp_gives_no_figure_without_the_start_up(kit, tmp_path):
+    print("render refpair, remove its start-up and run the ramp bench at tt, 27 degC")
+    folder = tmp_path / "netlist"
+    folder.mkdir()
+    netlist = folder / "refpair.spice"
+    netlist.write_text(RefPair().schematic(kit))
+    apply_plant(folder, CASES / "startup_removed.patch")
+    deck = refpair.rampup_deck(kit, netlist, corner=CORNER, vdd=VDD, temp=TEMP)
+    result = sim.run(deck, tmp_path / "run", required=("final1", "final2"))
+    text = result.log.read_text()
+    print(f"  final1 {result['final1']:.4f} V, final2 {result['final2']:.4f} V")
+    assert not any(name in result.figures for name in SETTLE_FIGURES)
+    assert "ramp ends off its DC point" in text or DC_REFUSAL in text

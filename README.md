@@ -39,9 +39,10 @@ Run the script with `belcell.magic.run(script, run_dir, sky130)`, which fails on
 
 ```
 signoff run signoff/primitives.toml
+signoff run signoff/refpair.toml
 ```
 
-judges what `make` built: DRC, LVS, R+C extraction (parasitics = "rc" on every cell) and the rows of the specification on the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, each of which stands in signoff/pending with its reason. The specification is locked under signoff/*.limits.toml, copied unchanged from the project's shared specification. `signoff extract signoff/primitives.toml pnp_cc8_m` writes the extracted netlist to build/extracted/.
+judge what `make` built: DRC, LVS, R+C extraction (parasitics = "rc" on every cell) and the rows of the specification on the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, each of which stands in signoff/pending with its reason. The specification is locked under signoff/*.limits.toml, copied unchanged from the project's shared specification. `signoff extract signoff/primitives.toml pnp_cc8_m` writes the extracted netlist to build/extracted/.
 
 `make characterize` runs the pnp bench on the extracted arrays over every corner and temperature of the locked limits, outside CI. `python3 -m belcell.paths build/extracted/pnp_cc8_m.spice --port E1 --port E2` gives the wiring resistance from each emitter port to its devices.
 
@@ -82,13 +83,31 @@ The converter takes its parts from the m sizes. res_ladder_m holds three strings
 | ladder | res_ladder_m | ratio_error_pct | the strings joined in series across VDD, every tap against its ideal fraction |
 | mim | mim_array_m | ratio_error_pct | each top plate driven alone at 1 MHz, with the plates at 1.0 V and at VDD, each unit against the mean |
 
+## Reference pair
+
+The reference pair (cell refpair) gives VBG1, flat in temperature, and VBG2, which falls so that VBG1 - VBG2 rises by about +1,460 ppm/°C and cancels the coefficient of res_xhigh_po in R·C·ΔV. It also exports pbias, the gate of its PMOS mirrors, to bias the converter. It exists as a schematic only (build/spice/refpair.spice, from belcell/templates/refpair.spice.j2 and belcell/blocks/refpair.py). doc/refpair.rst describes the circuit and reports the design study.
+
+| Port | What it is |
+|---|---|
+| VDD, VSS | supply, 3.0 to 3.6 V |
+| VBG1 | about 1.219 V, first-order bandgap |
+| VBG2 | about 0.719 V, tap of the leg 2 divider |
+| pbias | gate of the PMOS mirrors, about 2 µA per copy |
+
+Its resistor ratios, divider tap and Qb count come from the VBG2 solver. `make study` runs the temperature-coefficient benches of res_xhigh_po and cap_mim_m3_1 on both of the kit's model sets (`python3 -m belcell.sizing.tc`), simulates VEB(I, T) of the PNP unit and solves the legs (`python3 -m belcell.sizing.vbg2`). It rewrites belcell/blocks/refpair_sizing.toml, which the schematic reads and which is committed with a first line naming the command. `make study` is not part of CI.
+
+| Bench | Figures | Method |
+|---|---|---|
+| tcsweep | vbg1_tc_ppm, dv_tc_ppm, vbg2_tc_ppm | at each of 12 temperatures from -25 to 75 °C the supply ramps in 1 µs and the core settles for 150 µs; box coefficient against 27 °C |
+| rampup | settle_slow_us, settle_fast_us | supply ramps of 1 ms and 1 µs against the DC point of a copy on a steady supply; no figure when that point is not live or a ramp ends more than 1 % off it |
+
 ## Layout check
 
 `make check-layout` reads each GDS with KLayout's Python module, apart from the generator. It traces nets from the port labels through the conductors and contacts, finds the devices (PNP emitters, MOS gates, resistor bodies and MIM top plates), and sorts them into the matched groups of belcell/checks/layout/layout.toml by the nets of their terminals. It confirms that the centroids of every group's members coincide within 0.01 µm, that the dummies fill their ring (PNP and MIM arrays) or the ends of their row (pair, mirror and ladder) with devices of the active unit's size, and that every guard ring is a closed loop on its net around what it protects. It names each group and ring that it checked.
 
 ## Open items
 
-`signoff run signoff/primitives.toml` ends in `SIGNOFF OPEN` today. The LVS items of the six guard rings stay open with a reason that starts with `tool:`, because signoff's LVS refuses a schematic without a device and a bare guard ring has none. The layout check stands in for them. signoff/pending lists every open item, and CI prints it.
+`signoff run signoff/primitives.toml` and `signoff run signoff/refpair.toml` end in `SIGNOFF OPEN` today. The reference pair has no layout yet, so each of its rows stays open while the schematic holds it (the items ROW/schematic, which pass at tt, ss and ff). The LVS items of the six guard rings stay open with a reason that starts with `tool:`, because signoff's LVS refuses a schematic without a device and a bare guard ring has none. The layout check stands in for them. signoff/pending lists every open item, and CI prints it.
 
 ## Layout of the repository
 
@@ -96,8 +115,10 @@ The converter takes its parts from the m sizes. res_ladder_m holds three strings
 |---|---|
 | belcell/ | kit facts, geometry, the Tcl writer, the Magic and ngspice runners, the build, characterisation and path resistances |
 | belcell/primitives/ | the primitives and their declared sizes |
+| belcell/blocks/ | the reference pair and its solved sizing |
+| belcell/sizing/ | the temperature-coefficient benches, the VEB bench and the VBG2 solver |
 | belcell/checks/layout/ | the layout check and its list of cells |
 | belcell/templates/ | Jinja2 templates of schematics and testbenches |
 | signoff/ | signoff configurations, the locked limits and the list of open items |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
-| doc/ | the design review table, the cell reports (doc/pnp_cc8.rst) and study decks under doc/review/ |
+| doc/ | the design review table, the cell reports (doc/pnp_cc8.rst and the others), the reference pair and its study (doc/refpair.rst) and study decks under doc/review/ |
