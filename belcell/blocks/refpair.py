@@ -17,7 +17,7 @@ QA_UNITS = 1
 CORE_WIDTH = 5.73
 DIVIDER_WIDTH = 0.69
 
-# Mirror unit, two per branch
+# Mirror finger, four to a branch
 MIRROR = dict(w=4, l=16)
 MIRROR_FINGERS = 4
 
@@ -37,8 +37,8 @@ SENSE_FINGERS = 1
 KICK = dict(w=1, l=4)
 
 # Bench
-DC_RELTOL = 1e-6
-DC_VNTOL = 1e-8
+SWEEP_RELTOL = 1e-6
+SWEEP_VNTOL = 1e-8
 SWEEP_TEMPS = (-25, -15, -5, 5, 15, 25, 27, 35, 45, 55, 65, 75)
 SWEEP_RAMP_US = 1.0
 SWEEP_SETTLE_US = 150.0
@@ -203,7 +203,7 @@ def tcsweep_deck(kit, netlist, corner="tt", vdd=None, temps=SWEEP_TEMPS):
     return render("bench_tcsweep.sp.j2", model_lib=kit.model_lib, corner=corner,
                   netlist=Path(netlist).resolve(), cell=NAME, vdd=vdd, temps=temps,
                   nominal_index=temps.index(NOMINAL_TEMP), span=temps[-1] - temps[0],
-                  reltol=DC_RELTOL, vntol=DC_VNTOL, ramp=SWEEP_RAMP_US, settle=SWEEP_SETTLE_US,
+                  reltol=SWEEP_RELTOL, vntol=SWEEP_VNTOL, ramp=SWEEP_RAMP_US, settle=SWEEP_SETTLE_US,
                   window=SWEEP_WINDOW_US, drift=SWEEP_DRIFT_V, step=TIME_STEP_US,
                   live_vbg1=LIVE_VBG1, live_vbg2=LIVE_VBG2)
 
