@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
+import numpy as np
 import pytest
 
 from belcell import kit as kits
@@ -684,3 +685,10 @@ def test_command_reports_a_failed_run(monkeypatch, capsys, tmp_path):
     assert tc.main(["--out", str(tmp_path), "--corners", "tt"]) == 1
     assert "no res_5p73 at 27 C" in capsys.readouterr().err
     assert not (tmp_path / "tc.json").exists()
+
+
+def test_box_of_numpy_values_is_a_plain_number():
+    print("box of a numpy sweep, written to JSON as the solver does")
+    found = tc.box_ppm([-25, 27, 75], np.array([1.0, 1.001, 1.003]))
+    assert type(found) is float
+    assert json.loads(json.dumps({"box": found}))["box"] == pytest.approx(0.003 / 1.001 / 100 * 1e6)

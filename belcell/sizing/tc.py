@@ -161,13 +161,25 @@ def fit(temperatures, values, reference=REFERENCE_C):
     ratios = np.array(values) / nominal - 1
     (tc1, tc2), *_ = np.linalg.lstsq(design, ratios, rcond=None)
 
-    # Take the box coefficient
+    return nominal, float(tc1), float(tc2), box_ppm(temperatures, values, reference)
+
+
+def box_ppm(temperatures, values, reference=REFERENCE_C):
+    """Spread of a sweep over |value at reference| and the span of temperature, in ppm/C.
+
+    The sign is that of value(hottest) - value(coldest), and a tie counts as rising.
+    """
+    temperatures, values = list(temperatures), list(values)
+    if len(temperatures) != len(values) or len(temperatures) < 2 or reference not in temperatures:
+        raise CoefficientError(f"a box coefficient needs values at {reference} C and its ends")
+    nominal = values[temperatures.index(reference)]
+    if nominal == 0:
+        raise CoefficientError(f"value at {reference} C is zero")
     cold = values[temperatures.index(min(temperatures))]
     hot = values[temperatures.index(max(temperatures))]
     sign = -1.0 if hot < cold else 1.0
     span = max(temperatures) - min(temperatures)
-    box_ppm = sign * (max(values) - min(values)) / (nominal * span) * 1e6
-    return nominal, float(tc1), float(tc2), box_ppm
+    return float(sign * (max(values) - min(values)) / (abs(nominal) * span) * 1e6)
 
 
 def figure_names(keys, temperatures):

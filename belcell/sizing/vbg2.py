@@ -13,7 +13,7 @@ import numpy as np
 
 from belcell import kit as kits
 from belcell import sim
-from belcell.sizing import veb
+from belcell.sizing import tc, veb
 from belcell.sizing.veb import VebError
 
 REFERENCE_TEMP = 27
@@ -263,15 +263,11 @@ def drift(resistor, capacitor, temps, dv):
 
 
 def box_ppm(temps, values):
-    """(max - min) / (value at 27 C * span) in ppm/C, signed by the hot end against the cold end."""
-    values = list(values)
-    temps = list(temps)
-    if REFERENCE_TEMP not in temps or len(temps) != len(values) or len(temps) < 2:
-        raise SizingError(f"a box coefficient needs values at {REFERENCE_TEMP} C and its ends")
-    reference = values[temps.index(REFERENCE_TEMP)]
-    cold, hot = temps.index(min(temps)), temps.index(max(temps))
-    size = (max(values) - min(values)) / (abs(reference) * (temps[hot] - temps[cold])) * 1e6
-    return math.copysign(size, values[hot] - values[cold])
+    """Box coefficient against 27 C in ppm/C, as the coefficient benches take it."""
+    try:
+        return tc.box_ppm(temps, values, REFERENCE_TEMP)
+    except tc.CoefficientError as error:
+        raise SizingError(str(error)) from None
 
 
 def residual_pct(points):
