@@ -13,7 +13,6 @@ VDDref vdd_ref 0 {vdd}
 Xref vdd_ref 0 vbg1_ref vbg2_ref pbias_ref {{ cell }}
 .nodeset v(vbg1_ref)={{ guess_vbg1 }} v(vbg2_ref)={{ guess_vbg2 }} v(pbias_ref)={vdd-{{ guess_pbias_drop }}}
 
-
 * One copy for each supply ramp
 {% for name, ramp in ramps.items() %}
 VDD{{ name }} vdd_{{ name }} 0 pwl(0 0 {{ ramp }}u {vdd})
