@@ -4,12 +4,22 @@ belcell is a Python library that draws SKY130 analog layout primitives and build
 
 ## Two commands on a fresh machine
 
+Debian's Python refuses `pip install` outside a virtual environment, so you first make one in the repository and install belcell into it:
+
+```
+python3 -m venv .venv         # needs python3-venv on Debian
+. .venv/bin/activate
+pip install -e '.[test]'
+```
+
+With the environment active, two commands build and check everything:
+
 ```
 make          # build every layout, schematic and testbench from source into build/
 make test     # unit tests, the layout check and every signoff configuration
 ```
 
-`.ci/run` installs the Python and system packages that these use and then runs `make test`.
+`.ci/run` does the same in .venv, installing python3-venv with apt when `python3 -m venv` fails, and then runs `make test`.
 
 ## Building one cell
 
@@ -50,7 +60,7 @@ judge what `make` built: DRC, LVS, R+C extraction (parasitics = "rc" on every ce
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with numpy, Jinja2, klayout and pytest | the library, the layout check and the tests (`pip install -e '.[test]'`) |
+| Python 3.11 or later with numpy, Jinja2, klayout, pytest and setuptools 70.1 | the library, the layout check and the tests (`pip install -e '.[test]'` in .venv) |
 | Magic 8.3 | painting cells and writing GDS |
 | ngspice 45 | testbenches |
 | netgen and KLayout | called by signoff for LVS and DRC |
