@@ -29,20 +29,24 @@ def vt(temp):
     return K_OVER_Q * (temp + KELVIN)
 
 
-def linear_table(name="ngspice", corners=veb.CORNERS, temps=veb.TEMPS):
+def linear_table(name="ngspice", corners=veb.CORNERS, temps=veb.TEMPS, slopes=None):
     """Diode law whose VEB falls exactly linearly at every fixed multiple of I_P(T).
 
-    VEB(I, T) = VT(T) ln(I / I_P(T)) + START - SLOPE (T - 27), with
-    I_P(T) = CORE VT(T) / VT(27), the core current of a flat R1.
+    VEB(I, T) = VT(T) ln(I / I_P(T)) + START - slope (T - 27), with
+    I_P(T) = CORE VT(T) / VT(27), the core current of a flat R1, and the slope
+    SLOPE unless slopes gives one for the corner.
     """
     grid = veb.current_grid()
+    slopes = slopes or {}
 
-    def curve(temp):
+    def curve(corner, temp):
         core = CORE * vt(temp) / vt(27)
-        return Curve(grid, [vt(temp) * math.log(current / core) + START - SLOPE * (temp - 27)
+        slope = slopes.get(corner, SLOPE)
+        return Curve(grid, [vt(temp) * math.log(current / core) + START - slope * (temp - 27)
                             for current in grid])
 
-    return VebTable(name, {corner: {temp: curve(temp) for temp in temps} for corner in corners})
+    return VebTable(name, {corner: {temp: curve(corner, temp) for temp in temps}
+                           for corner in corners})
 
 
 def scenario(name="ngspice", resistor=FLAT, table=None):
@@ -52,6 +56,12 @@ def scenario(name="ngspice", resistor=FLAT, table=None):
 def point(temp, share=0.05, qb_current=1.5e-6):
     return Point(temp=temp, core_current=2e-6, vbg1=1.2, y=0.9, qb_current=qb_current,
                  divider_share=share, vbg2=0.7, dv=0.5, drift=0.0)
+
+
+def dv_points(ppm):
+    """Points whose dV rises linearly by ppm/C against 27 C."""
+    return [dataclasses.replace(point(temp), dv=0.5 * (1 + ppm * 1e-6 * (temp - 27)))
+            for temp in (-25, 27, 75)]
 
 
 def sizing(**changes):
@@ -89,10 +99,11 @@ def test_flat_solve_matches_the_hand_sizing():
     # With a vanishing divider, I_Qb = I_P and Y = START - SLOPE (T - 27) - VT ln nb
     # + (Rb/R1) VT ln 8, flat when (Rb/R1) = Ra/R1 + ln nb / ln 8. Then
     # Y = VBG1 = START + SLOPE * 300.15 K, dV is flat, and t = 1 - dV / Y.
+    # A flat resistor needs a flat dV, so the window is moved to zero
     ra_hand = SLOPE / (K_OVER_Q * LN8)
     top = START + SLOPE * (27 + KELVIN)
     for nb in (1, 4):
-        targets = Targets(divider_share=1e-6, units=(nb,))
+        targets = Targets(divider_share=1e-6, units=(nb,), dv_window_ppm=(-1.0, 1.0))
         solution = vbg2.solve(scenario(), scenario("combined"), targets)
         found = solution.sizing
         rb_hand = ra_hand + math.log(nb) / LN8
@@ -172,6 +183,17 @@ def test_cold_qb_current_limit(current, refused):
         assert "I_Qb" in found[0] and "-25 C" in found[0]
 
 
+@pytest.mark.parametrize("ppm, refused", [
+    (1300 - 0.01, True), (1300 + 0.01, False), (1620 - 0.01, False), (1620 + 0.01, True),
+    (-1460, True)])
+def test_dv_window(ppm, refused):
+    found = vbg2.dv_violations("combined", "ss", dv_points(ppm), Targets())
+    print(f"dV at {ppm:+.2f} ppm/C: {found or 'accepted'}")
+    assert bool(found) == refused
+    if refused:
+        assert "combined ss: dV box" in found[0] and "1300 to 1620" in found[0]
+
+
 def test_qb_current_is_held_at_the_cold_end_only():
     print("a small I_Qb at 75 C against the rule at -25 C")
     assert vbg2.violations("ngspice", "tt", [point(-25), point(75, qb_current=0.4e-6)],
@@ -238,6 +260,70 @@ def test_pick_holds_the_residual_bound(residual, refused):
         assert vbg2.pick(candidates, 0.5).nb == 1
 
 
+# Take the worst VBG1 over both sets and every corner
+
+@pytest.mark.parametrize("boxes, worst", [
+    ({("ngspice", "ss"): 33.5, ("combined", "ss"): -20.3}, ("ngspice", "ss")),
+    ({("combined", "ss"): -20.3, ("ngspice", "ss"): 33.5}, ("ngspice", "ss")),
+    ({("ngspice", "tt"): 17.5, ("combined", "ff"): -35.0, ("ngspice", "ff"): 10.2},
+     ("combined", "ff")),
+    ({("combined", "ff"): -35.0, ("ngspice", "ff"): 10.2, ("ngspice", "tt"): 17.5},
+     ("combined", "ff")),
+])
+def test_worst_box_takes_the_largest_magnitude(boxes, worst):
+    key, value = vbg2.worst_box(boxes)
+    print(f"{boxes}: worst {key} {value:+.2f}")
+    assert key == worst and value == boxes[worst]
+
+
+def test_worst_box_of_nothing_fails():
+    print("take the worst of no boxes")
+    with pytest.raises(SizingError, match="no box"):
+        vbg2.worst_box({})
+
+
+STEEP = 3e-5
+SHALLOW = -1e-5
+
+
+@pytest.mark.parametrize("steep, shallow, corners", [
+    (("ngspice", "ss"), ("combined", "ff"), ("tt", "ss", "ff")),
+    (("combined", "ss"), ("ngspice", "ff"), ("tt", "ss", "ff")),
+    (("ngspice", "ss"), ("combined", "ff"), ("ff", "ss", "tt")),
+    (("combined", "ff"), ("ngspice", "tt"), ("ff", "ss", "tt")),
+])
+def test_ra_balances_the_worst_set_and_corner(steep, shallow, corners):
+    # VBG1 = START - slope (T - 27) + (Ra/R1) (k/q) ln 8 (T + 273.15) is linear, and every
+    # corner shares VBG1 at 27 C, so the least worst box sits where the steepest and the
+    # shallowest VEB slopes are off by the same amount either way
+    slopes = {steep: SLOPE + STEEP, shallow: SLOPE + SHALLOW}
+    scenarios = [scenario(name, table=linear_table(
+        name, slopes={corner: slopes[(name, corner)] for corner in veb.CORNERS
+                      if (name, corner) in slopes})) for name in ("ngspice", "combined")]
+    targets = Targets(corners=corners)
+    r1 = vt(27) * LN8 / CORE
+    cores = [vbg2.core_currents(item, r1, corners, targets.temps) for item in scenarios]
+    found = vbg2.fit_ra(scenarios, r1, cores, targets)
+
+    ra_hand = (2 * SLOPE + STEEP + SHALLOW) / 2 / (K_OVER_Q * LN8)
+    top = START + ra_hand * K_OVER_Q * LN8 * (27 + KELVIN)
+    worst_hand = (STEEP - SHALLOW) / 2 / top * 1e6
+    key, worst = vbg2.worst_box(vbg2.vbg1_boxes(scenarios, r1, cores, found, targets))
+    print(f"steep {steep}, shallow {shallow}, corners {corners}: Ra/R1 {found:.6f} against "
+          f"{ra_hand:.6f}, worst {key} {worst:+.3f} against {worst_hand:.3f} ppm/C")
+    assert found == pytest.approx(ra_hand, rel=1e-6)
+    assert abs(worst) == pytest.approx(worst_hand, rel=1e-4)
+    assert key in (steep, shallow)
+
+
+def test_vbg1_limit_names_the_worst_corner():
+    print("hold VBG1 to 10 ppm/C with one corner 25 ppm/C steeper than the rest")
+    table = linear_table(slopes={"ff": SLOPE + 3e-5})
+    with pytest.raises(SizingError, match=r"VBG1 can't hold 10 ppm/C(.|\n)*ngspice ff"):
+        vbg2.solve(scenario(table=table), scenario("combined"),
+                   Targets(units=(1,), vbg1_box_limit_ppm=10.0))
+
+
 # Refuse targets that can't be met
 
 def test_dv_above_vbg1_fails():
@@ -281,6 +367,16 @@ def test_vbg1_limit_fails():
                    Targets(units=(1,), vbg1_box_limit_ppm=1.0))
 
 
+@pytest.mark.parametrize("window, outside", [((1300.0, 1450.0), "ngspice"),
+                                             ((1450.0, 1620.0), "combined")])
+def test_dv_window_past_the_fit_fails(window, outside):
+    # The fit leaves dV at about 1462 ppm/C on the card resistor and 1445 on the flat one
+    print(f"hold dV to {window} ppm/C, which leaves the {outside} set outside")
+    with pytest.raises(SizingError, match=rf"no PNP count(.|\n)*{outside} tt: dV box"):
+        vbg2.solve(scenario(resistor=CARD), scenario("combined"),
+                   Targets(units=(1, 2), dv_window_ppm=window))
+
+
 def test_card_solve_meets_its_limits():
     solution = vbg2.solve(scenario(resistor=CARD), scenario("combined"), Targets(units=(1, 3)))
     figures = vbg2.study((scenario(resistor=CARD), scenario("combined")), solution.sizing,
@@ -317,6 +413,7 @@ def test_table_with_a_gap_fails(corners, temps, reason):
     (dict(design_corner="sf"), "design corner"),
     (dict(qb_temp=-40), "not a fit temperature"),
     (dict(units=(0, 2)), "whole numbers"),
+    (dict(dv_window_ppm=(1620.0, 1300.0)), "window"),
 ])
 def test_bad_targets_fail(changes, reason):
     print(f"solve with {changes}")
@@ -406,3 +503,50 @@ def test_scenarios_carry_the_card_and_a_flat_resistor():
     assert card.table is tables["ngspice"] and flat.resistor == FLAT
     assert companion.table is tables["combined"]
     assert dataclasses.astuple(design.resistor) == (-1.47e-3, 2.7e-6)
+
+
+# Compare a regenerated sizing with the committed one
+
+SIZING_TABLE = CASES / "sizing_table.toml"
+
+
+def regenerated(change=lambda text: text):
+    lines = SIZING_TABLE.read_text().splitlines(keepends=True)
+    return change("# Generated by python3 -m belcell.sizing.vbg2 --check x.toml\n"
+                  + "".join(lines[1:]))
+
+
+def test_same_table_under_another_command_matches(tmp_path, capsys):
+    print("regenerate the table under another command line")
+    assert vbg2.table_differences(SIZING_TABLE, regenerated()) == []
+    assert vbg2.check_table(SIZING_TABLE, regenerated(), tmp_path) == 0
+    assert (tmp_path / SIZING_TABLE.name).read_text() == regenerated()
+    assert "matches" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change, line", [
+    (lambda text: text.replace("tap = 0.77797435", "tap = 0.77797436"),
+     "vbg2.tap: committed 0.77797435, regenerated 0.77797436"),
+    (lambda text: text.replace("nb = 1\n", "nb = 2\n"), "vbg2.nb: committed 1, regenerated 2"),
+    (lambda text: text.replace("nb = 1\n", "nb = 1.0\n"), "vbg2.nb: committed 1, regenerated 1.0"),
+    (lambda text: text.replace("residual_pct = 0.12648473\n", ""),
+     "vbg2.residual_pct: committed 0.12648473, not regenerated"),
+    (lambda text: text + "spare = 1.0\n", "vbg2.spare: regenerated 1.0, not committed"),
+])
+def test_changed_table_fails_and_says_what_differs(tmp_path, capsys, change, line):
+    print(f"regenerate a table that differs in: {line}")
+    assert vbg2.table_differences(SIZING_TABLE, regenerated(change)) == [line]
+    assert vbg2.check_table(SIZING_TABLE, regenerated(change), tmp_path) == 1
+    assert line in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", [None, "", "[vbg2\nnb = 1\n", "[sizing]\nnb = 1\n"])
+def test_missing_or_garbled_committed_table_fails(tmp_path, capsys, text):
+    print(f"compare with a committed table {text!r}")
+    committed = tmp_path / "committed.toml"
+    if text is not None:
+        committed.write_text(text)
+    out = tmp_path / "out"
+    out.mkdir()
+    assert vbg2.check_table(committed, regenerated(), out) == 1
+    assert "vbg2: " in capsys.readouterr().err

@@ -6,6 +6,7 @@ import math
 import shlex
 import sys
 import time
+import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -81,6 +82,7 @@ class Targets:
     residual_limit_pct: float = 0.5
     tie_pct: float = 0.01
     vbg1_box_limit_ppm: float = 30.0
+    dv_window_ppm: tuple = (1300.0, 1620.0)
     units: tuple = tuple(range(1, 9))
     leg1_ratio: float = 1.0
     leg2_ratio: float = 1.0
@@ -289,6 +291,15 @@ def violations(name, corner, points, targets):
     return found
 
 
+def dv_violations(name, corner, points, targets):
+    """A dV box coefficient outside the tracking window, signed as the benches sign it."""
+    low, high = targets.dv_window_ppm
+    found = box_ppm([point.temp for point in points], [point.dv for point in points])
+    if low <= found <= high:
+        return []
+    return [f"{name} {corner}: dV box {found:+.2f} ppm/C is outside {low:g} to {high:g} ppm/C"]
+
+
 def sizing_violations(sizing):
     found = []
     if not 0 < sizing.tap < 1:
@@ -326,6 +337,9 @@ def check_inputs(scenarios, targets):
         raise SizingError(f"divider share {targets.divider_share:g} is outside (0, 1)")
     if not targets.dv > 0:
         raise SizingError(f"the dV target {targets.dv:g} V is not positive")
+    low, high = targets.dv_window_ppm
+    if not low < high:
+        raise SizingError(f"the dV window {low:g} to {high:g} ppm/C is empty")
     if targets.design_corner not in targets.corners:
         raise SizingError(f"design corner {targets.design_corner} is not among "
                           f"{targets.corners}")
@@ -340,27 +354,40 @@ def check_inputs(scenarios, targets):
             raise SizingError(f"{scenario.name}: {error}") from None
 
 
-def fit_ra(scenarios, r1, cores, targets):
-    """Ra/R1 that minimises the larger VBG1 box coefficient of the scenarios at the design corner."""
-    corner = targets.design_corner
+def worst_box(boxes):
+    """The key and value of the box largest in magnitude; the first of equals."""
+    if not boxes:
+        raise SizingError("no box coefficients to take the worst of")
+    key = max(boxes, key=lambda name: abs(boxes[name]))
+    return key, boxes[key]
 
-    def boxes(ra_ratio):
-        found = []
-        for scenario, scenario_cores in zip(scenarios, cores):
+
+def vbg1_boxes(scenarios, r1, cores, ra_ratio, targets):
+    """VBG1 box coefficient of every scenario at every corner, keyed (set, corner)."""
+    found = {}
+    for scenario, scenario_cores in zip(scenarios, cores):
+        for corner in targets.corners:
             values = [vbg1(scenario.table.curve(corner, temp), scenario_cores[corner][temp],
                            r1 * scenario.resistor.ratio(temp), ra_ratio, targets)
                       for temp in targets.temps]
-            found.append(box_ppm(targets.temps, values))
-        return found
+            found[(scenario.name, corner)] = box_ppm(targets.temps, values)
+    return found
 
-    ra_ratio = minimise(lambda value: max(abs(box) for box in boxes(value)),
-                        *targets.ra_range, targets.grid_points, "Ra/R1")
-    worst = max(abs(box) for box in boxes(ra_ratio))
-    if worst > targets.vbg1_box_limit_ppm:
-        sets = ", ".join(f"{scenario.name} {box:+.2f}"
-                         for scenario, box in zip(scenarios, boxes(ra_ratio)))
-        raise SizingError(f"VBG1 can't hold {targets.vbg1_box_limit_ppm:g} ppm/C on every set at "
-                          f"{corner}: the best Ra/R1 = {ra_ratio:.5f} leaves {sets} ppm/C")
+
+def fit_ra(scenarios, r1, cores, targets):
+    """Ra/R1 that minimises the worst VBG1 box coefficient over every scenario and corner."""
+    def worst(ra_ratio):
+        return abs(worst_box(vbg1_boxes(scenarios, r1, cores, ra_ratio, targets))[1])
+
+    ra_ratio = minimise(worst, *targets.ra_range, targets.grid_points, "Ra/R1")
+    boxes = vbg1_boxes(scenarios, r1, cores, ra_ratio, targets)
+    (name, corner), box = worst_box(boxes)
+    if abs(box) > targets.vbg1_box_limit_ppm:
+        listed = ", ".join(f"{scenario} {place} {value:+.2f}"
+                           for (scenario, place), value in boxes.items())
+        raise SizingError(f"VBG1 can't hold {targets.vbg1_box_limit_ppm:g} ppm/C on every set "
+                          f"and corner: the best Ra/R1 = {ra_ratio:.5f} leaves {name} {corner} "
+                          f"at {box:+.2f} ppm/C ({listed})")
     return ra_ratio
 
 
@@ -406,6 +433,7 @@ def fit_leg(design, companion, nb, r1, ra_ratio, cores, targets):
                 candidate.reasons.append(f"{scenario.name} {corner}: {error}")
                 continue
             candidate.reasons += violations(scenario.name, corner, points, targets)
+            candidate.reasons += dv_violations(scenario.name, corner, points, targets)
     return candidate
 
 
@@ -457,7 +485,8 @@ def study(scenarios, sizing, targets):
                 "dv_box_ppm": box_ppm(temps, [point.dv for point in points]),
                 "residual_pct": residual_pct(points),
                 "vbg1_over_limit": abs(top) > targets.vbg1_box_limit_ppm,
-                "violations": violations(scenario.name, corner, points, targets),
+                "violations": (violations(scenario.name, corner, points, targets)
+                               + dv_violations(scenario.name, corner, points, targets)),
             }
         found[scenario.name] = {"resistor": asdict(scenario.resistor),
                                 "divider": asdict(scenario.divider),
@@ -552,7 +581,12 @@ def report_lines(solution, figures, differences):
     misses = [f"{name} {corner} {result['vbg1_box_ppm']:+.2f} ppm/C"
               for name in TC_SETS for corner, result in figures[name]["corners"].items()
               if result["vbg1_over_limit"]]
+    (name, corner), box = worst_box({(name, corner): result["vbg1_box_ppm"]
+                                     for name in TC_SETS
+                                     for corner, result in figures[name]["corners"].items()})
     lines.append("")
+    lines.append(f"worst VBG1 box over both model sets and every corner: {name} {corner} "
+                 f"{box:+.2f} ppm/C")
     lines.append(f"VBG1 over its {solution.targets.vbg1_box_limit_ppm:g} ppm/C box limit: "
                  + (", ".join(misses) if misses else "none"))
     return lines
@@ -571,11 +605,46 @@ def toml_text(solution, command):
     return "\n".join(lines) + "\n"
 
 
+def table_differences(committed, text):
+    """One line for each value in which the regenerated sizing text differs from the committed
+    file. The comment lines, which name the command, are not compared."""
+    try:
+        old = tomllib.loads(Path(committed).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the committed sizing {committed}: {error}") from None
+    new = tomllib.loads(text)
+    if not isinstance(old.get("vbg2"), dict):
+        raise SizingError(f"{committed}: no [vbg2] table")
+
+    # Compare each value with its type, so that 1 and 1.0 differ
+    def flat(document):
+        found = {}
+        for name, item in document.items():
+            if isinstance(item, dict):
+                found.update({f"{name}.{key}": value for key, value in item.items()})
+            else:
+                found[name] = item
+        return found
+
+    old, new = flat(old), flat(new)
+    lines = []
+    for key in [*old, *(key for key in new if key not in old)]:
+        if key not in new:
+            lines.append(f"{key}: committed {old[key]!r}, not regenerated")
+        elif key not in old:
+            lines.append(f"{key}: regenerated {new[key]!r}, not committed")
+        elif repr(old[key]) != repr(new[key]):
+            lines.append(f"{key}: committed {old[key]!r}, regenerated {new[key]!r}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("--tc", required=True, help="coefficient file of the tc benches")
     parser.add_argument("--out", default="build/study/vbg2")
-    parser.add_argument("--write", help="write the chosen sizing to this TOML file")
+    outputs = parser.add_mutually_exclusive_group()
+    outputs.add_argument("--write", help="write the chosen sizing to this TOML file")
+    outputs.add_argument("--check", help="fail when the chosen sizing differs from this TOML file")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--dv", type=float, default=Targets.dv, help="dV at 27 C in V")
     parser.add_argument("--share", type=float, default=Targets.divider_share,
@@ -627,6 +696,28 @@ def main(argv=None):
         Path(args.write).parent.mkdir(parents=True, exist_ok=True)
         Path(args.write).write_text(toml_text(solution, command))
         print(f"wrote {args.write}")
+    if args.check:
+        return check_table(args.check, toml_text(solution, command), out)
+    return 0
+
+
+def check_table(committed, text, out):
+    """Write the regenerated table beside the study and compare it with the committed one."""
+    regenerated = out / Path(committed).name
+    regenerated.write_text(text)
+    print(f"wrote {regenerated}")
+    try:
+        differences = table_differences(committed, text)
+    except SizingError as error:
+        print(f"vbg2: {error}", file=sys.stderr)
+        return 1
+    if differences:
+        print(f"vbg2: the regenerated sizing {regenerated} differs from {committed}:",
+              file=sys.stderr)
+        for line in differences:
+            print(f"  {line}", file=sys.stderr)
+        return 1
+    print(f"vbg2: the regenerated sizing matches {committed}")
     return 0
 
 
