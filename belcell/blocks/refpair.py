@@ -36,6 +36,18 @@ SENSE_PULLDOWN = dict(w=1, l=1)
 SENSE_FINGERS = 1
 KICK = dict(w=1, l=4)
 
+# The sense cascode needs no match, and at the mirror's 4/16 um ngspice stopped at the first
+# time step of the ff sweep at 65 and 75 degC on the kit's ngspice model set
+SENSE_CASCODE = dict(w=4, l=4)
+
+# Dead core of the recovery bench, with the cascodes nearly off and the masters on. The drops
+# below the supply give pbias 0.86 V and pcas 2.45 V at 3.3 V and the same gate drive at 3.0
+# and 3.6 V.
+HELD_PBIAS_DROP = 2.44
+HELD_PCAS_DROP = 0.85
+HELD_O1 = 0.05
+RECOVER_WINDOW_US = 300.0
+
 # Bench
 SWEEP_RELTOL = 1e-6
 SWEEP_VNTOL = 1e-8
@@ -55,9 +67,11 @@ GUESS_VBG1 = 1.2
 GUESS_VBG2 = 0.75
 GUESS_PBIAS_DROP = 1.5
 
-# A DC point below these is a core that has not started
-LIVE_VBG1 = 1.0
-LIVE_VBG2 = 0.5
+# Live window of a DC or settled point. ngspice can report a converged point far outside it
+# (VBG1 3.0 V at 125 mA), so both sides and the supply current are bounded.
+LIVE_VBG1 = (1.1, 1.35)
+LIVE_VBG2 = (0.55, 0.9)
+LIVE_IDD_A = 50e-6
 
 
 # Keys of the solver's table, and the figures it writes beside them for the reader
@@ -183,9 +197,10 @@ class RefPair:
             ("Cascode bias",
              repeat("MN3", 2 * LOAD_FINGERS, ("pcas", "O1", "VSS", "VSS"), nfet, LOAD)
              + [device("MD", ("pcas", "pcas", "VDD", "VDD"), pfet, **CASCODE_DIODE)]),
-            ("Start-up, off once pcas falls below VBG1 and the sense copy lifts K",
+            ("Start-up, off once a cascoded copy of the core current lifts K",
              [device("MW", ("K", "pcas", "VBG1", "VSS"), nfet, **SENSE_PULLDOWN)]
-             + repeat("MK", SENSE_FINGERS, ("K", "pbias", "VDD", "VDD"), pfet, MIRROR)
+             + repeat("MK", SENSE_FINGERS, ("SK", "pbias", "VDD", "VDD"), pfet, MIRROR)
+             + repeat("MKC", SENSE_FINGERS, ("K", "pcas", "SK", "VDD"), pfet, SENSE_CASCODE)
              + [device("MS", ("O1", "K", "VDD", "VDD"), pfet, **KICK)]),
         ]
         return groups
@@ -195,17 +210,21 @@ class RefPair:
                       groups=self.groups(kit))
 
 
-def tcsweep_deck(kit, netlist, corner="tt", vdd=None, temps=SWEEP_TEMPS):
+def live_window():
+    return dict(live_vbg1=LIVE_VBG1, live_vbg2=LIVE_VBG2, live_idd=LIVE_IDD_A)
+
+
+def tcsweep_deck(kit, netlist, corner="tt", vdd=None, temps=SWEEP_TEMPS, model_set="combined"):
     """The temperature sweep of VBG1, VBG2 and their difference."""
     temps = list(temps)
     if temps != sorted(set(temps)) or NOMINAL_TEMP not in temps or len(temps) < 3:
         raise ValueError(f"sweep temperatures must rise and hold {NOMINAL_TEMP} degC: {temps}")
-    return render("bench_tcsweep.sp.j2", model_lib=kit.model_lib, corner=corner,
+    return render("bench_tcsweep.sp.j2", model_lib=kit.model_set(model_set), corner=corner,
                   netlist=Path(netlist).resolve(), cell=NAME, vdd=vdd, temps=temps,
                   nominal_index=temps.index(NOMINAL_TEMP), span=temps[-1] - temps[0],
                   reltol=SWEEP_RELTOL, vntol=SWEEP_VNTOL, ramp=SWEEP_RAMP_US, settle=SWEEP_SETTLE_US,
                   window=SWEEP_WINDOW_US, drift=SWEEP_DRIFT_V, step=TIME_STEP_US,
-                  live_vbg1=LIVE_VBG1, live_vbg2=LIVE_VBG2)
+                  **live_window())
 
 
 def rampup_deck(kit, netlist, corner="tt", vdd=None, temp=None, ramps_us=None):
@@ -217,8 +236,19 @@ def rampup_deck(kit, netlist, corner="tt", vdd=None, temp=None, ramps_us=None):
     return render("bench_rampup.sp.j2", model_lib=kit.model_lib, corner=corner,
                   netlist=Path(netlist).resolve(), cell=NAME, vdd=vdd, temp=temp,
                   ramps=ramps_us, window=SETTLE_WINDOW_US, band=SETTLE_BAND,
-                  step=TIME_STEP_US, live_vbg1=LIVE_VBG1, live_vbg2=LIVE_VBG2,
+                  step=TIME_STEP_US, **live_window(),
                   guess_vbg1=GUESS_VBG1, guess_vbg2=GUESS_VBG2, guess_pbias_drop=GUESS_PBIAS_DROP)
+
+
+def recover_deck(kit, netlist, corner="tt", vdd=None, temp=None, window_us=RECOVER_WINDOW_US):
+    """Release of a dead core from a held state, against its own live DC point."""
+    if not (isinstance(window_us, (int, float)) and math.isfinite(window_us) and window_us > 0):
+        raise ValueError(f"the recovery window must be a positive number of us: {window_us}")
+    return render("bench_recover.sp.j2", model_lib=kit.model_lib, corner=corner,
+                  netlist=Path(netlist).resolve(), cell=NAME, vdd=vdd, temp=temp,
+                  window=window_us, band=SETTLE_BAND, step=TIME_STEP_US, **live_window(),
+                  guess_vbg1=GUESS_VBG1, guess_vbg2=GUESS_VBG2, guess_pbias_drop=GUESS_PBIAS_DROP,
+                  held_pbias_drop=HELD_PBIAS_DROP, held_pcas_drop=HELD_PCAS_DROP, held_o1=HELD_O1)
 
 
 BENCHES = {"tcsweep": tcsweep_deck, "rampup": rampup_deck}
