@@ -193,12 +193,12 @@ the same figures.
      - held, the converter is not built yet
    * - 4
      - R1's drift moves VEB by -1.74 mV at -25 °C and +2.03 mV at 75 °C, a
-       slope of +30.9 ppm/°C on 1.22 V. The VBG2 solver fits Ra/R1 between
-       the two model sets: VBG1 is -20.3 ppm/°C on the combined set and +20.3
-       on the ngspice set at tt, but +37.6 on the ngspice set at ss.
+       slope of +30.9 ppm/°C on 1.22 V. The VBG2 solver first fitted Ra/R1
+       between the two model sets at tt only, which left +37.6 ppm/°C on the
+       ngspice set at ss. It now fits over both sets and all three corners.
      - veb_r1_drift.sp, the solver run in doc/refpair.rst
-     - missed at ss on the ngspice set by the solver's model; the own sweep
-       on that set comes with the layout
+     - held on the schematic since the third review (finding 19): the own
+       sweep on the ngspice set runs in CI
 
 Case 1: resistor scale on the two model sets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -333,9 +333,10 @@ Rules for the ramp bench (reference pair), as the second review set them:
 * A test runs the bench on a copy with the start-up circuit removed (a patch
   under tests/faults/) and must see both rows fail.
 
-What was built differs in two points. The live window is on VBG1 (at least
-1.0 V) and VBG2 (at least 0.5 V), not on I_P, because the bench sees only the
-cell's ports. The copy without start-up is a planted test input
+What was built differs in two points. The live window is on VBG1 (1.1 to
+1.35 V), VBG2 (0.55 to 0.9 V) and the supply current (under 50 µA), not on
+I_P, because the bench sees only the cell's ports. It was one-sided until
+finding 20 of the third review. The copy without start-up is a planted test input
 (tests/cases/refpair/startup_removed.patch) that
 test_ramp_gives_no_figure_without_the_start_up applies to the rendered
 schematic, not a [[fault]] entry, since signoff can't judge a row of a cell
@@ -433,3 +434,76 @@ Rules for the reference pair:
   the combined set is placed between the two.
 * An own check runs the refpair temperature sweep on the ngspice set and holds
   VBG1 to the same 30 ppm/°C.
+
+Third review of the reference pair
+----------------------------------
+
+A probe ran the reference pair schematic at every corner, at the crossings and
+under supply faults ("Design review of the architecture", section Third
+review). Its four findings on the reference pair are below. Findings 15 to 18
+concern the converter and come with its issues.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - 19
+     - On the ngspice model set, where the PNP card follows the corner, VBG1
+       reached 33.5 ppm/°C at ss against 30, with 17.5 at tt and 10.2 at ff.
+     - serious
+     - The VBG2 solver chooses Ra/R1 to minimise the worst VBG1 box over both
+       model sets and all three corners, and holds ΔV's box inside 1,300 to
+       1,620 ppm/°C on both. Ra/R1 went from 9.5686 to 9.5018. VBG1 is now
+       11.75, 25.11 and 16.02 ppm/°C on the ngspice set and 26.98, 27.51 and
+       26.48 on the combined set (tt, ss, ff). With Ra/R1 alone the worst can't
+       go below about 26.3 ppm/°C (doc/refpair.rst, VBG1 on both model sets).
+     - The own sweep ``make vbg1-sweep`` (belcell/checks/vbg1_sweep.py) in CI
+       on the ngspice set, with tests/test_vbg1_sweep.py. The solver's tests
+       test_worst_box_takes_the_largest_magnitude and the ΔV window cases (test_dv_window, test_dv_window_past_the_fit_fails) in
+       tests/test_vbg2.py. ``make study-check`` in CI, which fails when a
+       fresh solve differs from the committed sizing.
+   * - 20
+     - A plain .op on the ngspice set at tt, 3.3 V and 15 °C converged at
+       VBG1 3.035 V, VBG2 2.135 V and 125.6 mA, which the one-sided live test
+       (VBG1 at least 1.0 V, VBG2 at least 0.5 V) accepted.
+     - serious
+     - The live window of tcsweep, rampup, the recovery bench and the loop
+       bench is two-sided (VBG1 1.1 to 1.35 V, VBG2 0.55 to 0.9 V) and holds
+       the supply current under 50 µA.
+     - tests/test_refpair_benches.py: test_ramp_refuses_the_false_operating_point
+       plants that point, test_ramp_with_a_dead_dc_point_gives_no_figure and
+       test_sweep_refuses take each bound just past, and
+       test_ramp_just_inside_the_live_window_gives_figures each just inside.
+       tests/test_refpair_loop.py (test_false_dc_point_is_refused) refuses the same point in the loop bench.
+   * - 21
+     - From pbias 0.86 V, pcas 2.45 V and O1 0.05 V, the uncascoded sense copy
+       MK sent 1.73 µA through MW into the VBG1 leg, so VBG1 read 1.15 V, K
+       stayed high and the start-up stayed off.
+     - minor
+     - The sense copy is cascoded on pcas like every other copy of I_P, so K
+       can only be held high by core current (doc/refpair.rst, Start-up).
+     - tests/test_refpair_startup.py: the recovery bench releases that state
+       at tt, ss and ff at -25, 27 and 75 °C and requires the start-up
+       asserted and both references within 1 % in 100 µs (6.2 to 12.1 µs).
+       With the uncascoded copy put back (a planted patch), K reads 3.14 V in
+       that state and the test sees the start-up not asserted.
+   * - 22
+     - Both references came within 1 % from VDD of 1.71 to 1.81 V, so every
+       ramp slower than about 100 µs gave startup_slow = 0 µs and the row
+       could not fail.
+     - minor
+     - rampup also prints ready_vdd_slow, the supply on the 1 ms ramp at which
+       both references first come within 1 %, held to 2.7 V by the new row
+       startup_vdd. It reads 1.52 to 1.78 V on the schematic.
+     - The startup_vdd/schematic items of ``signoff run
+       signoff/refpair.toml``. tests/test_refpair_benches.py:
+       test_ramp_ready_supply_matches_hand_calculation (both orders and a case
+       at 2.713 V), test_ramp_ready_supply_takes_the_first_fall_into_the_band,
+       and test_ready_supply_matches_a_slower_ramp, which compares the bench
+       with a 10 ms ramp because an upward .dc sweep of VDD landed on false
+       points.

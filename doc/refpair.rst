@@ -20,10 +20,10 @@ Its layout, its sign-off after extraction and the PNP ratio fault come later.
      - 14.0 µA drawn at 3.3 V
    * - VBG1
      - flat reference
-     - 1.2188 V
+     - 1.2152 V
    * - VBG2
      - drifting reference
-     - 0.7188 V
+     - 0.7152 V
    * - pbias
      - gate of the PMOS mirrors, for the converter's bias copies
      - about VDD - 1.5 V
@@ -38,26 +38,84 @@ PMOS input pair in its own n-well on the tail node, an NMOS mirror load, and an
 NMOS second stage that sinks the current of the diode-connected mirror master.
 A second copy of that NMOS sets the cascode bias pcas through a diode of a
 quarter of the mirror's W/L. The dominant pole is A1's output with a 60 µm by
-60 µm MIM capacitor to VSS (about 7 pF). With 10 µm by 10 µm and smaller
-mirrors the core oscillated at ss from -5 to 45 °C in the sweep bench. With
-30 µm by 30 µm and the present mirrors, 23 of the 33 sweep runs of a spread
-run did not settle.
+60 µm MIM capacitor to VSS (7.24 pF). The loop holds 67.5° of phase margin or
+more and 16.0 dB of gain margin or more at the three points of the loop bench
+(Loop gain of A1, below).
 
 Cascoded PMOS copies of the master feed Q1, R1, the A1 tail and the two legs.
 Leg 1 gives VBG1 = VEB(Qa) + Ra·I_P. Leg 2 feeds node Y, which is Rb in series
 with Qb, and a divider Rc1 + Rc2 from Y to VSS whose tap is VBG2.
 
-The start-up needs no bias current. While VBG1 is low, pcas sits near VDD and an
-NMOS with its gate on pcas and its source on VBG1 pulls node K down. A PMOS with
-its gate on K then lifts A1's output, which turns on the master and the cascode
-bias. Once the core runs, pcas sits 0.23 to 0.55 V below VBG1 (op runs at tt
-27 °C, ss -25 °C and ff 75 °C), so that NMOS is off, and a PMOS copy of the mirror holds K within 1 µV of VDD, so the PMOS on
-A1's output is off too. With no current in the core the start-up is on, so the
-dead core is not a DC solution. An earlier start-up built as a latch left one
-(core dead, latch off), which the DC solver found at some temperatures. The DC
-solver still once stopped at a point with VBG1 at 0.81 V (tt, -25 °C, before the
-ramp bench's nodeset was added), so the live core has not been shown to be the
-only solution.
+Start-up
+~~~~~~~~
+
+The start-up senses the core current and needs no bias current of its own. A
+copy of I_P, cascoded on pcas like every other copy, pulls node K up. An NMOS
+(MW) with its gate on pcas and its source on VBG1 pulls K down while the core
+is dead, and a PMOS with its gate on K then lifts A1's output, which turns on
+the master and the cascode bias. Once the core runs, the sense copy holds K
+within 1.2 µV of VDD, so the PMOS on A1's output is off. MW then has a gate
+drive of at most 0.19 V (pcas - VBG1, table below), so it carries at most
+47 aA, and the PMOS on A1's output at most 4.4 fA.
+
+The sense copy was a lone PMOS on pbias until the third review (finding 21).
+In a state with pbias at 0.86 V and pcas at 2.45 V every cascode is nearly off,
+so no copy carries current, but that lone PMOS sent 1.73 µA through MW into the
+VBG1 leg. VBG1 read 1.15 V, K stayed high and the start-up stayed off. With the
+cascode, K can only be held high by current that the cascodes pass, and VBG1
+can only be lifted by the leg 1 copy or by MW, whose current is the sense
+copy's, so both need a live core. The cascode is 4/4 µm rather than the
+mirror's 4/16 µm because it needs no match, and at 4/16 µm ngspice stopped at
+the first time step of the ff sweep at 65 and 75 °C on the kit's ngspice model
+set.
+
+.. list-table:: Start-up after start-up (own op runs, combined set, nodeset on the live core)
+   :header-rows: 1
+
+   * - Point
+     - pcas - VBG1
+     - K
+     - Supply current
+   * - tt, 3.3 V, 27 °C
+     - -0.401 V
+     - VDD - 1.1 µV
+     - 14.00 µA
+   * - tt, 3.3 V, -25 °C
+     - -0.176 V
+     - VDD - 1.1 µV
+     - 11.58 µA
+   * - ss, 3.0 V, -25 °C
+     - -0.545 V
+     - VDD - 1.0 µV
+     - 11.56 µA
+   * - ss, 3.0 V, 75 °C
+     - -0.965 V
+     - VDD - 1.0 µV
+     - 16.16 µA
+   * - ff, 3.6 V, -25 °C
+     - +0.191 V
+     - VDD - 1.1 µV
+     - 11.59 µA
+   * - ff, 3.6 V, 75 °C
+     - -0.229 V
+     - VDD - 1.2 µV
+     - 16.27 µA
+
+The sense copy's own current there reads 3.0 to 3.6 pA, which is VDD times
+ngspice's default gmin of 1 pS on the node between it and its cascode.
+
+With no current in the core the start-up is on, so the dead core is not a DC
+solution. An earlier start-up built as a latch left one (core dead, latch off),
+which the DC solver found at some temperatures. DC op runs of the cascoded
+sense (with its cascode still at 4/16 µm) started from 11 nodesets (pbias at
+VDD or 0 V, pcas low, O1 at either rail, K low or high, the mid-supply point,
+the finding 20 point and the finding 21 state), each with and without
+ngspice's op iteration (noopiter, which goes straight to gmin stepping), at
+seven points of the combined set (tt -25 and 27 °C, ss -25 and 75 °C, ff -25,
+27 and 75 °C) and three of the ngspice set (tt 15 °C, ss -25 °C, ff 75 °C).
+All 220 runs ended on the live core. That is a search, not a proof that the
+live core is the only solution, and it was not repeated with the 4/4 µm
+cascode.
 
 Every device is a kit device of the specification: pfet_g5v0d10v5 and
 nfet_g5v0d10v5, res_xhigh_po 5.73 µm wide (R1, Ra, Rb) and 0.69 µm wide (the
@@ -78,7 +136,8 @@ repeated instances.
    * - cascode-bias diode
      - 1/16 µm
    * - start-up
-     - NMOS 1/1 µm, PMOS sense copy 4/16 µm, PMOS 1/4 µm on A1's output
+     - NMOS 1/1 µm, PMOS sense copy 4/16 µm with a 4/4 µm cascode on pcas,
+       PMOS 1/4 µm on A1's output
 
 Temperature coefficients
 ------------------------
@@ -157,15 +216,20 @@ VBG2 solver
 build/study/vbg2 --write belcell/blocks/refpair_sizing.toml`` (or ``make study``,
 which also runs the coefficient benches) simulates VEB(I, T) of one PNP unit at
 -25, 0, 27, 50 and 75 °C at tt, ss and ff on both model sets. It solves
-VEB(I_P) - VEB(I_P/8) = I_P·R1(T) for the core current. It then fits Ra/R1 so
-that VBG1 is as flat as it can be on both sets, and fits Rb/R1 and the tap t for
+VEB(I_P) - VEB(I_P/8) = I_P·R1(T) for the core current. It then fits Ra/R1 to
+minimise the worst VBG1 box coefficient over both sets and all three corners,
+and fits Rb/R1 and the tap t for
 each count of Qb units so that ΔV(27 °C) = 0.5 V and R·ΔV is as constant as it
 can be over the five temperatures with the ngspice set's coefficient. It keeps
-the divider under a tenth of the leg current and I_Qb above 0.5 µA at -25 °C at
+the divider under a tenth of the leg current, I_Qb above 0.5 µA at -25 °C and
+ΔV's box inside the dv_tracking window (1,300 to 1,620 ppm/°C) on both sets at
 every corner. Among the counts that meet these, it takes the fewest units whose
 residual is within 0.01 % of the least. A target it can't meet raises an error
-that says why. The run on 2026-12-23 took 45.6 s of ngspice CPU and 2.3 s for
-the solve.
+that says why. ``make study`` on 2026-12-23 took 93.0 s of CPU (45.6 s of
+ngspice in the coefficient benches, 46.5 s in the VEB benches and 2.2 s for the
+solve) and 53 s of wall time on two workers. ``make study-check``, which CI
+runs, solves again into build/ and fails when any value of the [vbg2] table
+differs from the committed file. It took 93.3 s of CPU.
 
 .. list-table:: Solved sizing (belcell/blocks/refpair_sizing.toml)
    :header-rows: 1
@@ -175,13 +239,13 @@ the solve.
    * - R1
      - 27.224 kΩ (I_P = 2 µA at tt, 27 °C)
    * - Ra/R1, Ra
-     - 9.5686, 260.50 kΩ
+     - 9.5018, 258.68 kΩ
    * - Rb/R1, Rb
-     - 4.3975, 119.72 kΩ
+     - 4.3104, 117.35 kΩ
    * - Rc/R1, Rc1, Rc2
-     - 339.35, 2,051.2 kΩ, 7,187.4 kΩ
+     - 337.70, 2,042.5 kΩ, 7,151.1 kΩ
    * - tap t
-     - 0.77797
+     - 0.77783
    * - Qb
      - 1 unit (every count from 1 to 8 left 0.126 to 0.128 %)
 
@@ -192,66 +256,230 @@ the solve.
      - ngspice set
      - combined set
    * - box of VBG1 (ppm/°C)
-     - +20.25, +37.55, +11.57
-     - -20.25, -20.55, -19.91
+     - +13.70, +28.14, -12.74
+     - -27.85, -28.14, -27.51
    * - box of ΔV (ppm/°C)
      - +1,457.9, +1,466.4, +1,454.9
      - +1,438.6, +1,438.0, +1,440.2
    * - box of VBG2 (ppm/°C)
-     - -985.2, -953.8, -1,008.2
-     - -1,026.0, -1,026.4, -1,025.1
+     - -1,007.3, -975.6, -1,030.5
+     - -1,048.3, -1,048.7, -1,047.4
    * - residual drift of R·C·ΔV, largest against 27 °C
-     - 0.105 %, 0.127 %, 0.127 %
+     - 0.105 %, 0.126 %, 0.126 %
      - 7.53 %, 7.53 %, 7.56 %
    * - I_Qb at -25 °C (µA)
      - 1.428, 1.427, 1.427
      - 1.547, 1.547, 1.547
    * - largest divider share
-     - 0.0637
+     - 0.0638
      - 0.0637
 
 The combined set's residual is the drift that a flat resistor leaves (-7.5 % at
 -25 °C and +6.8 % at 75 °C in R·C·ΔV), since there R has nothing to cancel. A
 resistor of -2,470 ppm/°C, the combined card's stated tc1, would leave +4.87 %
-and -4.98 % at tt. VBG1 misses its 30 ppm/°C on the ngspice set at ss
-(+37.55 ppm/°C). On that set the PNP card follows the corner, while the combined
-set's W3p40L3p40 card keeps the tt values, and VEB differs between them by up
-to 5.1 mV at ss. The combined set, which signoff loads, holds 20.6 ppm/°C at
-every corner. The own sweep of VBG1 on the ngspice set, which decides this,
-comes with the layout.
+and -4.98 % at tt, with VBG1 at 29.7 ppm/°C at tt and 49.9 ppm/°C at ss.
+
+VBG1 on both model sets
+-----------------------
+
+On the ngspice set the PNP card follows the corner, while the combined set's
+W3p40L3p40 card keeps the tt values, and VEB differs between them by up to
+5.1 mV at ss. On the ngspice set the core current also follows R1's drift,
+which lifts VBG1 by about VT·1,470 ppm/°C, or 31 ppm/°C of 1.22 V, against the
+combined set. Ra/R1 is a ratio of like resistors, so it adds the same line of
+(k/q)·ln 8 per unit of Ra/R1 (179 µV/°C) on both sets and every corner. Ra/R1
+therefore can't bring the worst box below half the gap between the curve that
+rises most (ngspice, ss) and the one that falls most (combined, ss), about
+26.3 ppm/°C on the circuit. The first sizing fitted Ra/R1 at tt only and left
+the ngspice set's ss at 33.5 ppm/°C in the sweep (third review, finding 19).
+The present sizing balances the two in the solver's model at 28.14 ppm/°C. The
+circuit's worst is 27.51 ppm/°C, 1.2 ppm/°C above the floor, because the
+solver's ideal model reads the ngspice set's ss about 3 ppm/°C steeper than
+the circuit does.
+
+``make vbg1-sweep`` runs the tcsweep bench on the schematic with the kit's
+ngspice model set at every corner of the locked limits and fails when any
+corner is over the vbg1_flat limit or gives no figure. It runs in CI. Its run
+on 2026-12-23 gave these figures, and ``signoff run signoff/refpair.toml`` on
+the same day gave the combined set's.
+
+.. list-table:: VBG1 box coefficient on the schematic (ppm/°C)
+   :header-rows: 1
+
+   * - Model set
+     - tt, 3.3 V
+     - ss, 3.0 V
+     - ff, 3.6 V
+   * - ngspice (make vbg1-sweep)
+     - 11.75
+     - 25.11
+     - 16.02
+   * - combined (signoff)
+     - 26.98
+     - 27.51
+     - 26.48
+   * - ngspice, landed sizing before this one
+     - 17.52
+     - 33.50
+     - 10.22
+
+The own sweep took 70.9 s of ngspice CPU for the three corners. ΔV's box on
+the ngspice set reads +1,447.4, +1,455.4 and +1,444.0 ppm/°C. An extra run of
+the own sweep at ss and 3.6 V gave 25.13 ppm/°C. tests/test_vbg1_sweep.py runs
+the same code on stand-ins with a known VBG1(T) and matches the hand value to
+0.01 ppm/°C.
 
 Benches
 -------
 
 signoff/refpair.toml runs two benches on the schematic until the layout exists.
+A DC or settled point is live when VBG1 lies between 1.1 and 1.35 V, VBG2
+between 0.55 and 0.9 V and the supply current is under 50 µA. Both sides are
+bounded because ngspice can report a converged point far outside (VBG1 3.035 V,
+VBG2 2.135 V and 125.6 mA at tt, 3.3 V and 15 °C on the ngspice set, third
+review, finding 20).
 
 tcsweep ramps the supply in 1 µs at each of 12 temperatures from -25 to 75 °C
 and lets the core settle for 150 µs. The DC solver needs gmin stepping on this
 core at every temperature, and there the kit resistor's voltage law can overflow
 ("out of range for ^"), which voids a run. A point that moves by more than
-20 µV in the last 30 µs is unsettled. A point with VBG1 under 1.0 V or VBG2
-under 0.5 V is dead. Either gives no figure. The bench runs with reltol = 1e-6,
-since the default 0.1 % on a node is a third of VBG1's whole bow.
+20 µV in the last 30 µs is unsettled, and a point outside the live window is
+dead. Either gives no figure, and the bench prints which bound was broken at
+which temperature. A reference whose ends lie within 20 µV of each other has no
+sign, so the bench also gives no figure then. The bench runs with
+reltol = 1e-6, since the default 0.1 % on a node is a third of VBG1's whole
+bow.
 
 rampup takes the final values from the DC point of a copy on a steady supply,
-guided to the live core by a nodeset on its ports. It gives no settling time
-when that point has VBG1 under 1.0 V or VBG2 under 0.5 V. Two more copies get
-supply ramps of 1 ms and 1 µs. Each figure is the last time the larger of the
-two relative errors falls through 1 %, less the end of the ramp and floored at
-0. It gives no figure for a ramp that ends more than 1 % off the DC point.
+guided to the live core by a nodeset on its ports, and prints that copy's supply
+current (idd_ua). It gives no figure when the point is outside the live window.
+Two more copies get supply ramps of 1 ms and 1 µs. Each settling figure is the
+last time the larger of the two relative errors falls through 1 %, less the end
+of the ramp and floored at 0. ready_vdd_slow is the supply on the 1 ms ramp at
+the first time that error falls through 1 %. A slow ramp settles before it
+ends, so its settling time alone can't fail, and the row startup_vdd holds
+ready_vdd_slow to 2.7 V instead (third review, finding 22). No figure is given
+for a ramp that ends more than 1 % off the DC point.
 
 tests/test_refpair_benches.py runs both decks on stand-ins built from ideal
 elements and compares the figures with hand calculations. It covers both signs,
 a bow with its extreme inside the range, settling before and after the ramp end,
-a ringing reference, dead and unsettled points, and cases just inside and just
-past each limit.
+a ringing reference, dead and unsettled points, level ends, each bound of the
+live window just inside and just past, the false point of finding 20, and the
+ready supply in both orders (VBG1 later and VBG2 later), including a case at
+2.713 V. The ready supply was compared once with a second simulation. An
+upward .dc sweep of VDD from 0 to 3.3 V in 1 mV steps at tt and 27 °C needed
+gmin stepping at every point, took 486 s of CPU and landed on false points at
+seven supplies (VBG2 read 7,478 V at 1.55 V). Its first entry into the 1 %
+band was at 1.7153 V, and a 10 ms ramp gave 1.7139 V. The bench's 1 ms ramp
+enters earlier (1.5756 V and 1.6826 V in two runs on this day, the second on the present
+schematic against 1.7106 V from the 10 ms ramp) because VBG2 overshoots by
+about 1.07 % near 1.62 V and passes through the band on its way up, and "first
+come within" takes that pass. test_ready_supply_matches_a_slower_ramp keeps
+the 10 ms comparison within 20 %, which catches a factor of 2 or a reading of
+the full supply but not a last-entry reading on this circuit. The stand-in
+cases catch that.
+
+Recovery from a dead state
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+belcell/templates/bench_recover.sp.j2 holds a copy in the state of finding 21
+with .ic (pbias 2.44 V and pcas 0.85 V below the supply, O1 at 0.05 V), lets
+ngspice find the DC point with those nodes held, and releases it at t = 0. The
+final values come from a steady copy, as in rampup, and must be live. The
+bench prints K and VBG1 at the release and the recovery time, when both
+references last enter the 1 % band. tests/test_refpair_startup.py runs it at
+tt, ss and ff at -25, 27 and 75 °C and requires K under half the supply at the
+release (the start-up asserted) and recovery within 100 µs.
+
+.. list-table:: Recovery from the finding 21 state (tests/test_refpair_startup.py, 2026-12-23)
+   :header-rows: 1
+
+   * - Corner
+     - -25 °C
+     - 27 °C
+     - 75 °C
+   * - tt, 3.3 V
+     - 7.58 µs
+     - 6.87 µs
+     - 6.40 µs
+   * - ss, 3.0 V
+     - 12.14 µs
+     - 8.55 µs
+     - 7.80 µs
+   * - ff, 3.6 V
+     - 6.25 µs
+     - 6.25 µs
+     - 7.01 µs
+
+K reads 0.47 to 0.63 V at the release, so the start-up is on. The nine runs and
+the planted case took 84.0 s of ngspice CPU with the stand-ins. With the
+uncascoded sense copy put back (tests/cases/startup/sense_uncascoded.patch), K
+reads 3.14 V and VBG1 1.148 V at the release, as the finding describes, and the
+test sees the start-up not asserted. Note that this copy still recovered in
+7.6 µs once released in the transient, while the finding measured about 1 ms
+from its DC point. The .ic state holds only pbias, pcas and O1, so the other
+nodes of the finding's point are not reproduced, and the test judges the
+start-up by K rather than by the time alone.
+
+Loop gain of A1
+~~~~~~~~~~~~~~~
+
+``make loop`` (belcell/blocks/refpair_loop.py, belcell/templates/bench_loop.sp.j2)
+breaks A1's loop at the gates of MN2 and MN3 and measures the loop gain by
+double injection (a voltage and a current injected at the break, combined as
+T = (Tv·Ti - 1)/(Tv + Ti + 2)), so the gates keep their 0.547 pF load on O1. It
+also prints the probe's method, a 1 GH inductor with the gates driven through a
+large capacitor, which drops that load (7.6 % of CC) and reads the unity-gain
+frequency 7.9 % higher and the phase margin 2° lower. The DC point under the AC
+sweep must be live. The check fails under 60° of phase margin, and CI runs it.
+
+.. list-table:: Loop gain of A1 on the schematic (make loop, 2026-12-23, combined set)
+   :header-rows: 1
+
+   * - Point
+     - Unity gain
+     - Phase margin
+     - Phase -180° at
+     - Gain margin
+     - Inductor break
+   * - tt, 3.3 V, 27 °C
+     - 194.7 kHz
+     - 67.5°
+     - 901.1 kHz
+     - 17.0 dB
+     - 210.2 kHz, 65.5°, 16.3 dB
+   * - ss, 3.0 V, -25 °C
+     - 192.9 kHz
+     - 67.7°
+     - 910.1 kHz
+     - 17.2 dB
+     - 208.3 kHz, 65.7°, 16.5 dB
+   * - ff, 3.6 V, 75 °C
+     - 206.4 kHz
+     - 68.6°
+     - 862.2 kHz
+     - 16.0 dB
+     - 223.7 kHz, 66.3°, 15.3 dB
+
+The three points took 11.2 s of ngspice CPU. By hand, the loop gain is
+gm(MB)·gm(MN2)·R1/(s·CC), because the copies into Q1 and Q2 carry equal
+currents and so Q1 and Q2 show the same emitter resistance (13.11 and
+13.08 kΩ), and only R1 is left between A1's inputs. With gm(MB) = 16.05 µS,
+gm(MN2) = 23.05 µS and R1 = 27.21 kΩ from the same op point, the unity-gain
+frequency is 221.4 kHz with CC = 7.236 pF alone and 205.8 kHz with the gate
+load added, against 194.7 kHz simulated. The rest comes from the non-dominant
+poles and the drain capacitance on O1, which the estimate leaves out.
+tests/test_refpair_loop.py holds that comparison within 15 % and checks the
+measurement on ideal stand-in loops with known margins.
 
 Results on the schematic
 ------------------------
 
-``signoff run signoff/refpair.toml`` on 2026-12-23 ended in SIGNOFF OPEN with
-every schematic item passing. The rows stay open because there is no layout.
-The run took 58 s wall and 6 min 46 s of CPU on 8 cores.
+``signoff run signoff/refpair.toml`` on 2026-12-23, with the sizing and
+start-up above, ended in SIGNOFF OPEN with every schematic item passing. The
+rows stay open because there is no layout. The run took 1 min 11 s wall and
+7 min 25 s of CPU on 8 cores.
 
 .. list-table:: Schematic items
    :header-rows: 1
@@ -261,35 +489,40 @@ The run took 58 s wall and 6 min 46 s of CPU on 8 cores.
      - ss
      - ff
    * - vbg1_flat (at most 30 ppm/°C)
-     - 19.82
-     - 20.26
-     - 19.38
+     - 26.98
+     - 27.51
+     - 26.48
    * - dv_tracking (1,300 to 1,620 ppm/°C)
      - 1,440.7
      - 1,440.0
      - 1,441.4
    * - vbg2_sign (-3,000 to -100 ppm/°C)
-     - -1,025.4
-     - -1,025.9
-     - -1,025.0
+     - -1,047.7
+     - -1,048.2
+     - -1,047.2
    * - startup_slow (at most 100 µs), at -25 / 27 / 75 °C
      - 0 / 0 / 0
      - 0 / 0 / 0
      - 0 / 0 / 0
    * - startup_fast (at most 100 µs), at -25 / 27 / 75 °C
-     - 6.17 / 5.08 / 6.25
-     - 19.73 / 8.78 / 6.33
-     - 6.11 / 6.11 / 5.69
+     - 6.81 / 6.72 / 6.60
+     - 18.49 / 7.74 / 5.78
+     - 6.96 / 7.69 / 8.12
+   * - startup_vdd (at most 2.7 V), at -25 / 27 / 75 °C
+     - 1.593 / 1.688 / 1.773
+     - 1.668 / 1.670 / 1.777
+     - 1.520 / 1.687 / 1.763
 
-dv_tracking_spread (30 mismatch samples at tt) gave mean - 3 sigma = 1,312.1 and
-mean + 3 sigma = 1,568.1 ppm/°C against 1,300 to 1,620, with sigma 42.7 ppm/°C
-(signoff sim on the same day). Single-parameter runs of the sweep at tt gave the
-sensitivities of dv_tc_ppm that set the device sizes: -17.5 ppm/°C per mV of A1
-offset, +28.2 per % of leg 1 current, -10.6 per % of leg 2 current, +8.7 per %
-of the Q1 branch current, and -13.3 and +19.7 per % of R1 and Ra. With 4/16 µm
-mirror fingers two to a copy and an 8/4 µm pair, sigma was 53.5 ppm/°C and the
-row failed at 1,291 ppm/°C.
+dv_tracking_spread (30 mismatch samples at tt, in the same run) gave mean -
+3 sigma = 1,312.8 and mean + 3 sigma = 1,569.9 ppm/°C against 1,300 to 1,620,
+with sigma 42.8 ppm/°C. Single-parameter runs of the sweep at tt, on the first
+sizing, gave the sensitivities of dv_tc_ppm that set the device sizes:
+-17.5 ppm/°C per mV of A1 offset, +28.2 per % of leg 1 current, -10.6 per % of
+leg 2 current, +8.7 per % of the Q1 branch current, and -13.3 and +19.7 per %
+of R1 and Ra. With 4/16 µm mirror fingers two to a copy and an 8/4 µm pair,
+sigma was 53.5 ppm/°C and the row failed at 1,291 ppm/°C.
 
-A slow ramp gives 0 µs because VBG1 and VBG2 are within 1 % of their final
-values before the supply reaches its end value. Both ramp figures come from the
-schematic, without wiring parasitics.
+startup_vdd moves by about 25 mV between runs of different time steps, because
+the band entry on the 1 ms ramp falls in VBG2's overshoot. Both ramp figures
+come from the schematic, without wiring parasitics. The crossings of the
+ranges were not run again with this sizing and start-up.

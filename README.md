@@ -16,7 +16,7 @@ With the environment active, two commands build and check everything:
 
 ```
 make          # build every layout, schematic and testbench from source into build/
-make test     # unit tests, the layout check and every signoff configuration
+make test     # unit tests, the layout check, every signoff configuration and the own checks
 ```
 
 `.ci/run` does the same in .venv, installing python3-venv with apt when `python3 -m venv` fails, and then runs `make test`.
@@ -100,16 +100,26 @@ The reference pair (cell refpair) gives VBG1, flat in temperature, and VBG2, whi
 | Port | What it is |
 |---|---|
 | VDD, VSS | supply, 3.0 to 3.6 V |
-| VBG1 | about 1.219 V, first-order bandgap |
-| VBG2 | about 0.719 V, tap of the leg 2 divider |
+| VBG1 | about 1.215 V, first-order bandgap |
+| VBG2 | about 0.715 V, tap of the leg 2 divider |
 | pbias | gate of the PMOS mirrors, about 2 µA per copy |
 
-Its resistor ratios, divider tap and Qb count come from the VBG2 solver. `make study` runs the temperature-coefficient benches of res_xhigh_po and cap_mim_m3_1 on both of the kit's model sets (`python3 -m belcell.sizing.tc`), simulates VEB(I, T) of the PNP unit and solves the legs (`python3 -m belcell.sizing.vbg2`). It rewrites belcell/blocks/refpair_sizing.toml, which the schematic reads and which is committed with a first line naming the command. `make study` is not part of CI.
+Its resistor ratios, divider tap and Qb count come from the VBG2 solver. `make study` runs the temperature-coefficient benches of res_xhigh_po and cap_mim_m3_1 on both of the kit's model sets (`python3 -m belcell.sizing.tc`), simulates VEB(I, T) of the PNP unit and solves the legs (`python3 -m belcell.sizing.vbg2`). It rewrites belcell/blocks/refpair_sizing.toml, which the schematic reads and which is committed with a first line naming the command. CI runs `make study-check`, which solves again into build/ and fails when the solved table differs from the committed one.
 
 | Bench | Figures | Method |
 |---|---|---|
 | tcsweep | vbg1_tc_ppm, dv_tc_ppm, vbg2_tc_ppm | at each of 12 temperatures from -25 to 75 °C the supply ramps in 1 µs and the core settles for 150 µs; box coefficient against 27 °C |
-| rampup | settle_slow_us, settle_fast_us | supply ramps of 1 ms and 1 µs against the DC point of a copy on a steady supply; no figure when that point is not live or a ramp ends more than 1 % off it |
+| rampup | settle_slow_us, settle_fast_us, ready_vdd_slow, idd_ua | supply ramps of 1 ms and 1 µs against the DC point of a copy on a steady supply; ready_vdd_slow is the supply on the 1 ms ramp where both references first come within 1 %; no figure when that point is not live or a ramp ends more than 1 % off it |
+
+A point is live when VBG1 lies from 1.1 to 1.35 V, VBG2 from 0.55 to 0.9 V and the supply current is under 50 µA. Three own checks of the reference pair run in `make test`:
+
+| Command | What it holds |
+|---|---|
+| `make vbg1-sweep` | the tcsweep bench on the kit's ngspice model set, where res_xhigh_po drifts, at every corner of the locked limits; fails when VBG1 is over the vbg1_flat limit or a corner gives no figure |
+| `make loop` | A1's loop gain by double injection at the gates of MN2 and MN3, at tt 27 °C, ss -25 °C and ff 75 °C; fails under 60° of phase margin |
+| `make study-check` | the VBG2 solver against the committed sizing |
+
+tests/test_refpair_startup.py also releases the core from a held dead state (pbias low, pcas high, A1's output low) at every corner and at -25, 27 and 75 °C, and requires the start-up on and both references within 1 % in 100 µs.
 
 ## Layout check
 
@@ -125,9 +135,9 @@ Its resistor ratios, divider tap and Qb count come from the VBG2 solver. `make s
 |---|---|
 | belcell/ | kit facts, geometry, the Tcl writer, the Magic and ngspice runners, the build, characterisation and path resistances |
 | belcell/primitives/ | the primitives and their declared sizes |
-| belcell/blocks/ | the reference pair and its solved sizing |
+| belcell/blocks/ | the reference pair, its solved sizing and the loop-gain bench of A1 |
 | belcell/sizing/ | the temperature-coefficient benches, the VEB bench and the VBG2 solver |
-| belcell/checks/layout/ | the layout check and its list of cells |
+| belcell/checks/ | the layout check and its list of cells (layout/), and the own VBG1 sweep on the ngspice model set |
 | belcell/templates/ | Jinja2 templates of schematics and testbenches |
 | signoff/ | signoff configurations, the locked limits and the list of open items |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
