@@ -13,7 +13,7 @@ from belcell import sim
 from belcell.blocks import refpair
 from belcell.blocks.refpair import RefPair, Sizing, SizingError
 from cards import xhigh_card
-from plants import apply_plant
+from plants import apply_plant, stand_in_parameters
 
 CASES = Path(__file__).parent / "cases" / "refpair"
 CORNER = "tt"
@@ -82,16 +82,7 @@ def kit():
 
 
 def parameters(case):
-    """The .param values of a stand-in netlist."""
-    values = {}
-    for line in (CASES / f"{case}.spice").read_text().splitlines():
-        if line.lower().startswith(".param"):
-            for word in line.split()[1:]:
-                name, sign, value = word.partition("=")
-                assert sign, f"{case}: unread parameter {word!r}"
-                values[name] = float(value)
-    assert values, f"{case}: no parameters"
-    return values
+    return stand_in_parameters(CASES / f"{case}.spice")
 
 
 def without_models(deck):

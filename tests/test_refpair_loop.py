@@ -11,11 +11,12 @@ import pytest
 from belcell import kit as kits
 from belcell.blocks import refpair_loop as loop
 from belcell.blocks.refpair import RefPair
+from plants import stand_in_parameters
 
 CASES = Path(__file__).parent / "cases" / "loop"
 POINT = ("tt", 3.3, 27)
 
-# Take the check's facts from the issue
+# Take the check's limits apart from the code
 MIN_PHASE_MARGIN = 60.0
 LIVE_VBG1 = (1.1, 1.35)
 LIVE_VBG2 = (0.55, 0.9)
@@ -39,16 +40,7 @@ def kit():
 
 
 def parameters(case):
-    """The .param values of a stand-in netlist."""
-    values = {}
-    for line in (CASES / f"{case}.spice").read_text().splitlines():
-        if line.lower().startswith(".param"):
-            for word in line.split()[1:]:
-                name, sign, value = word.partition("=")
-                assert sign, f"{case}: unread parameter {word!r}"
-                values[name] = float(value)
-    assert values, f"{case}: no parameters"
-    return values
+    return stand_in_parameters(CASES / f"{case}.spice")
 
 
 def measure(kit, text, folder, name, hand=False):

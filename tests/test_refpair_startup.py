@@ -10,7 +10,7 @@ from belcell import kit as kits
 from belcell import sim
 from belcell.blocks import refpair
 from belcell.blocks.refpair import RefPair
-from plants import apply_plant
+from plants import apply_plant, stand_in_parameters
 
 CASES = Path(__file__).parent / "cases" / "startup"
 
@@ -56,15 +56,7 @@ def recovery(result, vdd):
 
 
 def parameters(case):
-    values = {}
-    for line in (CASES / f"{case}.spice").read_text().splitlines():
-        if line.lower().startswith(".param"):
-            for word in line.split()[1:]:
-                name, sign, value = word.partition("=")
-                assert sign, f"{case}: unread parameter {word!r}"
-                values[name] = float(value)
-    assert values, f"{case}: no parameters"
-    return values
+    return stand_in_parameters(CASES / f"{case}.spice")
 
 
 def hand_recovery(values):
