@@ -3,7 +3,11 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: all test unit check-layout signoff characterize study study-check vbg1-sweep loop clean
+# signoff extract always writes under build/
+EXTRACTED = build/extracted/refpair.spice
+
+.PHONY: all test unit check-layout signoff extract characterize study study-check vbg1-sweep loop \
+	crossings clean
 
 all:
 	$(PYTHON) -m belcell.build --out $(BUILD)
@@ -34,9 +38,14 @@ study-check:
 	$(PYTHON) -m belcell.sizing.vbg2 --tc $(BUILD)/study/tc/tc.json --out $(BUILD)/study/vbg2 \
 		--check belcell/blocks/refpair_sizing.toml
 
-vbg1-sweep: all
-	$(PYTHON) -m belcell.checks.vbg1_sweep --netlist $(BUILD)/spice/refpair.spice \
-		--out $(BUILD)/vbg1_sweep
+extract: all
+	signoff extract signoff/refpair.toml refpair
+
+vbg1-sweep: extract
+	$(PYTHON) -m belcell.checks.vbg1_sweep --netlist $(EXTRACTED) --out $(BUILD)/vbg1_sweep
+
+crossings: extract
+	$(PYTHON) -m belcell.blocks.refpair_crossings --netlist $(EXTRACTED) --out $(BUILD)/crossings
 
 loop: all
 	$(PYTHON) -m belcell.blocks.refpair_loop --netlist $(BUILD)/spice/refpair.spice --out $(BUILD)/loop

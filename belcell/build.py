@@ -7,6 +7,7 @@ from pathlib import Path
 from belcell import kit as kits
 from belcell import magic, tcl
 from belcell.blocks import refpair
+from belcell.blocks.refpair_layout import refpair_layout
 from belcell.primitives import CELLS, MODULES
 
 
@@ -44,9 +45,22 @@ def build_benches(out, kit):
 
 
 def build_blocks(out, kit):
-    """Write the block schematics and their benches; the blocks have no layout yet."""
-    (out / "spice").mkdir(parents=True, exist_ok=True)
-    (out / "benches").mkdir(parents=True, exist_ok=True)
+    """Draw the blocks and write their schematics, LEF and benches."""
+    for folder in ("gds", "mag", "spice", "tcl", "lef", "benches"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    name = refpair.NAME
+
+    # Paint in Magic and write the abstract
+    layout = refpair_layout(kit)
+    script = tcl.script(layout, gds_path=(out / "gds" / f"{name}.gds").resolve(),
+                        mag_dir=(out / "mag").resolve(),
+                        lef_path=(out / "lef" / f"{name}.lef").resolve())
+    (out / "tcl" / f"{name}.tcl").write_text(script)
+    magic.run(script, out / "run" / "magic" / name, kit)
+    bbox = layout.bbox()
+    print(f"  {name}: drawn box {bbox.width / 1000:.1f} x {bbox.height / 1000:.1f} um, "
+          f"{bbox.width * bbox.height / 1e6:.0f} um2", flush=True)
+
     netlist = out / "spice" / f"{refpair.NAME}.spice"
     netlist.write_text(refpair.RefPair().schematic(kit))
     for bench, deck in refpair.BENCHES.items():

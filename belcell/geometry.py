@@ -26,6 +26,10 @@ class Box:
     def moved(self, dx, dy):
         return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
 
+    def flipped(self):
+        """Mirrored about the x axis."""
+        return Box(self.x1, -self.y2, self.x2, -self.y1)
+
     def shrunk(self, inset):
         return Box(self.x1 + inset, self.y1 + inset, self.x2 - inset, self.y2 - inset)
 
@@ -50,14 +54,28 @@ class Port:
     index: int
 
 
+@dataclass(frozen=True)
+class Pin:
+    """A place where a block's net can be reached from the level above."""
+
+    net: str
+    layer: str
+    box: Box
+
+
 @dataclass
 class Layout:
-    """A flat cell in nm, painted by kit layer names."""
+    """A flat cell in nm, painted by kit layer names.
+
+    Ports are labelled in the written cell. Pins are not drawn; they tell the
+    level that places this layout where each net can be joined.
+    """
 
     name: str
     kit: object
     shapes: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
 
     def rect(self, layer, x1, y1, x2, y2):
         box = Box(int(x1), int(y1), int(x2), int(y2))
@@ -76,6 +94,38 @@ class Layout:
         if any(port.name == name for port in self.ports):
             raise GeometryError(f"{self.name}: port {name} given twice")
         self.ports.append(Port(name, layer, box, len(self.ports) + 1))
+
+    def pin(self, net, layer, box):
+        if layer not in self.kit.magic_layers:
+            raise GeometryError(f"{self.name}: no layer {layer!r} for pin {net}")
+        self.pins.append(Pin(net, layer, box))
+        return box
+
+    def pins_of(self, net):
+        return [pin for pin in self.pins if pin.net == net]
+
+    def place(self, other, dx=0, dy=0, nets=None, flip=False):
+        """Copy another layout's shapes moved by (dx, dy), and keep its ports and pins as pins.
+
+        nets renames the other layout's port and pin names to nets of this one.
+        flip mirrors the other layout about the x axis before the move.
+        """
+        nets = nets or {}
+        for value in (dx, dy):
+            if not self.kit.on_grid(value):
+                raise GeometryError(f"{self.name}: {other.name} moved off the grid by {value} nm")
+
+        def moved(box):
+            return (box.flipped() if flip else box).moved(dx, dy)
+
+        for layer, box in other.shapes:
+            self.shapes.append((layer, moved(box)))
+        placed = [Pin(nets.get(port.name, port.name), port.layer, moved(port.box))
+                  for port in other.ports]
+        placed += [Pin(nets.get(pin.net, pin.net), pin.layer, moved(pin.box))
+                   for pin in other.pins]
+        self.pins.extend(placed)
+        return placed
 
     def order_ports(self, names):
         """Number the ports in the order that the schematic gives them."""

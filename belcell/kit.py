@@ -130,6 +130,8 @@ SKY130_MAGIC = {
     "mim_contact": "mimcc",
     "via3": "via3",
     "met4": "metal4",
+    "via4": "via4",
+    "met5": "metal5",
     "mv_pdiff": "mvpdiff",
     "mv_pdiff_contact": "mvpdiffc",
     "mv_ndiff": "mvndiff",
@@ -296,6 +298,7 @@ class ResistorLaw:
 # Every timing resistor is built from the 5.73 um res_xhigh_po (design review, case 11)
 SKY130_RESISTOR_BARS = {
     "xhigh_5p73": ResistorBar(device="res_xhigh_5p73", width=5730, extracted_extra=160),
+    "xhigh_0p69": ResistorBar(device="res_xhigh_0p69", width=690, extracted_extra=160),
 }
 
 SKY130_XHIGH = ResistorLaw(sheet=2000.0, length_offset=0.0592, width_offset=0.056,

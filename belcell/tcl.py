@@ -1,8 +1,8 @@
 # Magic Tcl writer
 
 
-def script(layout, gds_path, mag_dir):
-    """Return a Magic script that paints a cell and writes its .mag and GDS."""
+def script(layout, gds_path, mag_dir, lef_path=None):
+    """Return a Magic script that paints a cell and writes its .mag, its GDS and, if asked, its LEF."""
     grid = layout.kit.grid_nm
     magic = layout.kit.magic_layers
 
@@ -39,4 +39,6 @@ def script(layout, gds_path, mag_dir):
         f"save {layout.name}",
         f"gds write {gds_path}",
     ]
+    if lef_path is not None:
+        lines.append(f"lef write {lef_path} -hide")
     return "\n".join(lines) + "\n"

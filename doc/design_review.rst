@@ -12,9 +12,9 @@ covers it.
 The primitives exist: the 1:8 common-centroid PNP array, the guard rings, the
 interdigitated differential pair, the cascode mirror, the resistor ladder and
 the unit-cap MIM array, each at three sizes, with the layout check and the
-benches pnp, pair, mirror, ladder and mim. The reference pair exists as a
-schematic with its benches tcsweep and rampup, its resistor ratios come from
-the VBG2 solver, and doc/refpair.rst reports that study. Nothing of the
+benches pnp, pair, mirror, ladder and mim. The reference pair is drawn
+and signed off after extraction with its benches tcsweep and rampup, its
+resistor ratios come from the VBG2 solver, and doc/refpair.rst reports it. Nothing of the
 converter exists yet. A test marked "not yet written" below covers nothing
 today, and the part named with it is the one that will write it.
 
@@ -93,11 +93,14 @@ Findings of the design review
      - tests/test_refpair_benches.py: the refpair benches give no figure for
        a dead reference (test_sweep_refuses with the dead cases,
        test_ramp_with_a_dead_dc_point_gives_no_figure), so a dead core fails
-       its rows rather than passing as settled. The pnp_ratio fault entry of
-       refpair (reference pair layout, not yet added). A test of the drift
-       check with a dead reference (drift check, not yet written). The
-       primitives row pnp_ratio measures the array's ΔVBE and does not
-       exercise this fault.
+       its rows rather than passing as settled. The pnp_ratio fault of
+       refpair (tests/faults/pnp_ratio.patch, 1:1 in the schematic and in the
+       drawn array) is caught in ``signoff run signoff/refpair.toml``: on the
+       extracted 1:1 core the sweep gave no dv_tc_ppm at tt, ss and ff, since
+       the core is not live, and signoff counts that as a catch of
+       dv_tracking. A test of the drift check with a dead reference (drift
+       check, not yet written). The primitives row pnp_ratio measures the
+       array's ΔVBE and does not exercise this fault.
    * - 6
      - Halving the ladder unit halves Rtop, Rbot and Rvi together. f doubles,
        but f_ideal doubles with the measured R, so gain_error does not move.
@@ -150,6 +153,32 @@ Findings of the design review
      - The area table carries it (68,000 µm² in the worst case against
        80,000 µm²). The loop-gain bench of A2 sets the real value.
      - The loop-gain bench of A2 (converter design benches, not yet written).
+   * - 12
+     - A start-up too weak at ss and -25 °C leaves VBG1 and VBG2 near 0 V,
+       and a bench that takes its final values from the same run calls them
+       settled at once.
+     - serious
+     - rampup takes its final values from the DC point of a live copy at the
+       same corner, supply and temperature and gives no figure when that point
+       is not live or a ramp ends more than 1 % off it.
+     - The rows startup_slow, startup_fast and startup_vdd of refpair on the
+       extracted layout at tt, ss and ff and -25, 27 and 75 °C (doc/refpair.rst,
+       Sign-off after extraction). tests/test_refpair_benches.py: the ramp
+       cases just past the 1 % bound, with a reference that never starts
+       (test_ramp_gives_no_figure_without_the_start_up) and with missing or
+       garbled output. tests/test_refpair_startup.py releases a held dead
+       core at every corner.
+   * - 14
+     - I_P follows R1's absolute value, so on the ngspice set VEB moves by
+       -1.7 mV at -25 °C and +2.0 mV at 75 °C, about +31 ppm/°C on VBG1.
+     - serious
+     - VBG1 is sized to hold 30 ppm/°C on both model sets (third review,
+       finding 19), and an own sweep on the ngspice set holds it.
+     - The vbg1_flat row of refpair on the extracted layout (combined set).
+       ``make vbg1-sweep`` in CI, which runs the tcsweep bench on the netlist
+       of ``signoff extract`` on the ngspice set at tt, ss and ff, with
+       tests/test_vbg1_sweep.py (doc/refpair.rst, VBG1 on the ngspice set
+       after extraction).
        The vfc area row (converter, not yet drawn).
 
 Second review of the plan
@@ -507,3 +536,28 @@ concern the converter and come with its issues.
        and test_ready_supply_matches_a_slower_ramp, which compares the bench
        with a 10 ms ramp because an upward .dc sweep of VDD landed on false
        points.
+
+Review of the start-up before the layout
+----------------------------------------
+
+Before the layout, a reviewer who had no part in the start-up tried to break
+it on the schematic (loads of A1 still at 2/8 µm), with the combined set and
+the ngspice set as a second opinion. The runs were 585 ngspice jobs and 5,530 s
+of CPU: supply ramps of 1 µs, 1 ms, 10 ms and 100 ms at the nine corner and
+temperature points and four crossings, ramps stalled for 1 ms at 1.5, 2.0 and
+2.5 V, dips to 0.5 to 2.0 V with 1 µs and 100 µs edges, steps held at 0.8 and
+1.2 V, a DC search from 72 nodesets at four points (288 of 288 ended on the
+live core), and the current of MW and MS after start-up (at most 5e-17 A and
+4.4e-15 A). No case failed. The worst 1 µs ramp settled in 12.7 µs and the
+worst ready supply on a slow ramp was 1.89 V.
+
+One stop was kept as a case of the simulator, not of the design. On the
+ngspice set at ff and 75 °C, ramps slower than 1 µs from 0 V stop with
+"Timestep too small" while the supply is under 1 mV. Gear integration, tighter
+tolerances, gmin of 1e-10 with rshunt, and a start at 1 mV all stopped the same
+way, and the same 1 ms ramp from 0.1 V ran and was ready at 1.776 V.
+tests/cases/startup_review/ holds the deck and says how to render it. No bench
+of the project ramps the ngspice set slowly: the own VBG1 sweep ramps in 1 µs.
+A search of this kind is not a proof that the live core is the only DC
+solution, and it was not repeated on the extracted layout, where the rows and
+the crossings ran instead.

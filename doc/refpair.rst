@@ -6,21 +6,26 @@ window. VBG1 is a first-order bandgap, flat in temperature. VBG2 falls with
 temperature so that ΔV = VBG1 - VBG2 rises by about +1,460 ppm/°C, which
 cancels the -1,470 ppm/°C of res_xhigh_po in R·C·ΔV. The circuit follows "A
 Voltage-to-Frequency Converter Using BiCMOS Bandgap Reference Circuit", section
-2.1, on a ground-referenced 3.3 V supply. The cell exists as a schematic only.
-Its layout, its sign-off after extraction and the PNP ratio fault come later.
+2.1, on a ground-referenced 3.3 V supply. The cell is drawn, and
+``signoff run signoff/refpair.toml`` judges its DRC, LVS, R+C extraction, LEF
+and every row of the specification on the extracted netlist (Sign-off after
+extraction, below).
+
+The ports are labelled on their met5 tracks at the left edge of the cell, where
+the LEF places its pins.
 
 .. list-table:: Ports
    :header-rows: 1
 
    * - Port
      - Function
-     - Value at tt, 27 °C
+     - Value at tt, 27 °C, extracted layout
    * - VDD, VSS
      - supply and ground, 3.0 to 3.6 V
-     - 14.0 µA drawn at 3.3 V
+     - 14.00 µA drawn at 3.3 V
    * - VBG1
      - flat reference
-     - 1.2152 V
+     - 1.2151 V
    * - VBG2
      - drifting reference
      - 0.7152 V
@@ -132,12 +137,79 @@ repeated instances.
    * - A1 input pair
      - 8 fingers of 8/8 µm a side
    * - A1 load, second stage, cascode-bias sink
-     - 4, 8 and 8 fingers of 2/8 µm
+     - 4, 8 and 8 fingers of 2/16 µm
    * - cascode-bias diode
      - 1/16 µm
    * - start-up
      - NMOS 1/1 µm, PMOS sense copy 4/16 µm with a 4/4 µm cascode on pcas,
        PMOS 1/4 µm on A1's output
+
+A1's offset
+~~~~~~~~~~~
+
+A1's offset adds to the PTAT part of ΔV, about 22 ppm/°C of dv_tc_ppm per mV,
+so A1 is sized for an offset sigma near 1 mV. In closed loop A1 holds E1 and N2
+equal up to its offset, so V(E1) - V(N2) at the settled point is the
+input-referred offset. Over 30 fixed-seed mismatch samples of the schematic at
+tt, 27 °C and 3.3 V (``signoff sim`` on a scratch configuration, 1 µs supply
+ramp and 300 µs of settling) it was 1.42 mV sigma with the loads at 2/8 µm.
+Runs with the mismatch of one group scaled away split that into 0.81 mV from
+the pair and 1.01 mV from the loads. Pelgrom's law with the kit's A_VT
+(12.0 mV·µm for pfet_g5v0d10v5 and 8.2 mV·µm for nfet_g5v0d10v5,
+sw_mm_vth0 in continuous/models_global.spice of the combined set) gives 0.75 mV
+and 1.05 mV (the load part scaled by its gm ratio to the pair, 0.72). The loads
+were lengthened to 2/16 µm, with MN2 and MN3 alike so that the second stage
+keeps the loads' current density and no built-in offset. The same 30 samples
+then gave 1.07 mV sigma (hand estimate 0.93 mV), and the loop bench gave 70.3°,
+70.4° and 72.2° of phase margin at its three points. Growing the pair instead
+would have cost 1,024 µm² more gate area for about the same sigma.
+
+Layout
+------
+
+Python draws the whole cell (belcell/blocks/refpair_layout.py and its parts),
+and Magic paints it from the Tcl that belcell/tcl.py writes. ``make`` writes
+build/gds/refpair.gds, build/mag/refpair.mag and build/lef/refpair.lef, and
+views/refpair.lef is the committed copy that the rebuilt check compares.
+
+The parts sit in two rows on either side of a routing channel. Every part
+keeps its own wiring on li, met1, met2 and met3 and offers met3 pins on the
+edge that faces the channel. Each net has one met5 track in the channel, and
+each pin rises on a met4 drop with via3 and via4 to its track, so no route
+crosses a part. The assembly tries shifts of the upper row in 0.5 µm steps
+until no two drops of different nets come closer than the met4 spacing.
+
+.. list-table:: Parts
+   :header-rows: 1
+
+   * - Part
+     - Contents
+     - Size
+   * - refpair_pnp (belcell/blocks/refpair_pnp.py)
+     - the pnp_cc8_m array as the core (Q1 in the middle of eight Q2 units,
+       one ring of dummies), QA and QB in a 3 x 5 block of dummies, one p-tap
+       guard ring on VSS around both
+     - 67.3 x 42.4 µm
+   * - refpair_resistors (belcell/blocks/refpair_resistors.py)
+     - R1, Ra and Rb as 2, 20 and 8 units of 5.73 µm res_xhigh_po in one
+       common-centroid row, the divider as 8 + 28 units of 0.69 µm in a second
+       row, a dummy bar at each row end, p-tap rings on VSS
+     - 296.6 x 56.3 µm
+   * - refpair_bank (belcell/blocks/refpair_mos.py)
+     - the mirror master, the four copies, the tail MT and the sense copy MK,
+       each bottom device under its cascode, interdigitated in common centroid
+       in two row pairs with dummies at the row ends, MD and MS, in one n-well
+       on VDD
+     - 76.9 x 87.4 µm
+   * - refpair_amplifier (belcell/blocks/refpair_mos.py)
+     - A1's input pair (the diffpair primitive, 8 fingers a side, in its own
+       n-well tied to the tail T), the NMOS load, second stage and cascode-bias
+       sink in one row (ABBA order, dummies at the ends, a p-tap strip along the
+       drains), and MW, in one p-tap guard ring on VSS
+     - 156.2 x 30.6 µm
+   * - refpair_cc (belcell/blocks/refpair_layout.py)
+     - CC, one 60 x 60 µm cap_mim_m3_1 over a met3 sheet on VSS, in a p-tap ring
+     - 65.7 x 69.5 µm
 
 Temperature coefficients
 ------------------------
@@ -332,7 +404,7 @@ the same code on stand-ins with a known VBG1(T) and matches the hand value to
 Benches
 -------
 
-signoff/refpair.toml runs two benches on the schematic until the layout exists.
+signoff/refpair.toml runs two benches on the extracted netlist.
 A DC or settled point is live when VBG1 lies between 1.1 and 1.35 V, VBG2
 between 0.55 and 0.9 V and the supply current is under 50 µA. Both sides are
 bounded because ngspice can report a converged point far outside (VBG1 3.035 V,
@@ -340,18 +412,30 @@ VBG2 2.135 V and 125.6 mA at tt, 3.3 V and 15 °C on the ngspice set, third
 review, finding 20).
 
 tcsweep ramps the supply in 1 µs at each of 12 temperatures from -25 to 75 °C
-and lets the core settle for 150 µs. The DC solver needs gmin stepping on this
+and lets the core settle for 100 µs. The DC solver needs gmin stepping on this
 core at every temperature, and there the kit resistor's voltage law can overflow
 ("out of range for ^"), which voids a run. A point that moves by more than
 20 µV in the last 30 µs is unsettled, and a point outside the live window is
 dead. Either gives no figure, and the bench prints which bound was broken at
 which temperature. A reference whose ends lie within 20 µV of each other has no
 sign, so the bench also gives no figure then. The bench runs with
-reltol = 1e-6, since the default 0.1 % on a node is a third of VBG1's whole
-bow.
+reltol = 1e-5, since the default 0.1 % on a node is a third of VBG1's whole
+bow, and both benches cap the time step at 2 µs and use ngspice's KLU solver.
+On the extracted netlist at ss, -25 °C and 3.0 V the references settled within
+20 µV of their final values 20.5 µs after the ramp began, and the settled
+values agreed within 0.3 µV with a run at reltol = 1e-6, a 0.5 µs cap and
+150 µs of settling, which took 2.5 times the time points. That one
+temperature took 33 s of CPU with the old settings, 18 s with the new ones and
+7.3 s with KLU as well, which gave the same figures as ngspice's default
+solver. The whole tcsweep run at tt took 139 s of CPU with the new settings on
+the default solver and 58 s with KLU, and moved vbg1_tc_ppm from 27.93 (the
+run with the old settings) to 27.96 ppm/°C and dv_tc_ppm from 1,438.28 to
+1,438.24.
 
 rampup takes the final values from the DC point of a copy on a steady supply,
-guided to the live core by a nodeset on its ports, and prints that copy's supply
+guided to the live core by a nodeset on its ports, with every node shunted by
+1 fS (without it, gmin stepping of that point drove a node of a resistor string
+far enough that the kit resistor's voltage law overflowed), and prints that copy's supply
 current (idd_ua). It gives no figure when the point is outside the live window.
 Two more copies get supply ramps of 1 ms and 1 µs. Each settling figure is the
 last time the larger of the two relative errors falls through 1 %, less the end
@@ -473,12 +557,154 @@ poles and the drain capacitance on O1, which the estimate leaves out.
 tests/test_refpair_loop.py holds that comparison within 15 % and checks the
 measurement on ideal stand-in loops with known margins.
 
-Results on the schematic
-------------------------
+Sign-off after extraction
+-------------------------
 
+``signoff run signoff/refpair.toml`` on 2026-12-23 ended in SIGNOFF PASS. DRC
+found no violation in the kit's KLayout deck or in Magic's full rules, LVS
+matched 167 devices and the 5 ports, the R+C extraction gave 2,908 fF and 8,912
+resistors of wiring, and the LEF check found 5 pins and no metal outside a PIN
+or OBS. The run took 10 min 5 s wall and 39 min 48 s of CPU on 8 cores, of
+which the rows took 270 s wall and the pnp_ratio fault 334 s. Every figure
+below is from that run, on the extracted netlist with the combined model set.
+
+.. list-table:: Rows on the extracted layout
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt, 3.3 V
+     - ss, 3.0 V
+     - ff, 3.6 V
+   * - vbg1_flat (at most 30 ppm/°C)
+     - 27.96
+     - 28.41
+     - 27.43
+   * - dv_tracking (1,300 to 1,620 ppm/°C)
+     - 1,438.2
+     - 1,437.7
+     - 1,438.9
+   * - vbg2_sign (-3,000 to -100 ppm/°C)
+     - -1,047.6
+     - -1,048.1
+     - -1,047.2
+   * - VBG1 and VBG2 at 27 °C
+     - 1.2151 V, 0.7152 V
+     - 1.2155 V, 0.7155 V
+     - 1.2147 V, 0.7149 V
+   * - startup_slow (at most 100 µs), at -25 / 27 / 75 °C
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+   * - startup_fast (at most 100 µs), at -25 / 27 / 75 °C
+     - 16.28 / 10.40 / 8.63
+     - 10.69 / 7.61 / 6.71
+     - 10.18 / 7.11 / 7.80
+   * - startup_vdd (at most 2.7 V), at -25 / 27 / 75 °C
+     - 1.546 / 1.591 / 1.770
+     - 1.587 / 1.635 / 1.705
+     - 1.502 / 1.598 / 1.762
+   * - supply current (idd_ua of rampup), at -25 / 27 / 75 °C
+     - 11.58 / 14.00 / 16.25 µA
+     - 11.56 / 13.98 / 16.13 µA
+     - 11.59 / 14.02 / 16.27 µA
+
+dv_tracking_spread (30 mismatch samples at tt) gave mean - 3 sigma =
+1,354.8 and mean + 3 sigma = 1,529.6 ppm/°C against 1,300 to 1,620, with a mean
+of 1,442.2 and a sigma of 29.1 ppm/°C. The sigma was 42.8 ppm/°C on the
+schematic with the loads at 2/8 µm (below), and the longer loads of A1's
+offset study brought it down.
+
+The area is 74,174 µm² (signoff's figure, the GDS box of 371.9 by 199.3 µm).
+The parts take about 35,600 µm² of it and the channel and the gaps between
+parts the rest, so the converter's area table (about 30,000 µm² for the
+reference pair) is not met by this floorplan. The cell has no area row of its
+own, and the converter's area row will need a denser one.
+
+With the pnp_ratio fault (tests/faults/pnp_ratio.patch, which makes seven of
+the eight Q2 units dummies in the drawing and sets the schematic's ratio to 1)
+the extracted core is not live at any temperature, the sweep gives no
+dv_tc_ppm at tt, ss or ff, and signoff reports the fault caught by
+dv_tracking.
+
+VBG1 on the ngspice set after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make vbg1-sweep`` runs ``signoff extract`` and then the tcsweep bench on
+build/extracted/refpair.spice with the kit's ngspice model set, where
+res_xhigh_po drifts, at the three corners of the locked limits. It fails when
+VBG1 is over the vbg1_flat limit at a corner or a corner gives no figure. On
+2026-12-23 it gave 14.45, 29.16 and 12.68 ppm/°C at tt, ss and ff (dv_tc_ppm
+1,455.3, 1,463.1 and 1,452.0; vbg2_tc_ppm -1,006.2, -974.8 and -1,029.4), in
+353 s of ngspice CPU. On the schematic before the layout the same sweep gave
+11.75, 25.11 and 16.02. The 0.84 ppm/°C left at ss is the smallest margin of
+the cell.
+
+The own sweep was compared once with signoff at points where both agree by
+construction: run on the same extracted netlist with the combined set
+(``python3 -m belcell.checks.vbg1_sweep --model-set combined``), it gave
+27.965, 28.408 and 27.431 ppm/°C at tt, ss and ff, against signoff's 27.96,
+28.41 and 27.43 above.
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` (belcell/blocks/refpair_crossings.py, outside CI) runs the
+rampup bench on build/extracted/refpair.spice at the crossings that the ranges
+allow. Each crossing gets a one-section model library of the combined set
+that joins the transistor corner's parameters with the passive corner's
+(parameters_res_*, parameters_cap_* and the rescap tables). Every crossing
+passed on 2026-12-23, in 285 s of ngspice CPU for the six.
+
+.. list-table:: Crossings on the extracted layout
+   :header-rows: 1
+
+   * - Crossing
+     - VBG1, VBG2
+     - Supply current
+     - startup_fast
+     - startup_vdd
+   * - ss, typical passives, 3.0 V, -25 °C
+     - 1.216 V, 0.7533 V
+     - 11.56 µA
+     - 10.69 µs
+     - 1.587 V
+   * - ff, typical passives, 3.0 V, 75 °C
+     - 1.212 V, 0.6777 V
+     - 16.22 µA
+     - 7.62 µs
+     - 1.762 V
+   * - ss, low R and C, 3.0 V, -25 °C
+     - 1.215 V, 0.7531 V
+     - 13.59 µA
+     - 14.62 µs
+     - 1.634 V
+   * - ss, low R and C, 3.0 V, 75 °C
+     - 1.212 V, 0.6782 V
+     - 18.74 µA
+     - 6.62 µs
+     - 1.759 V
+   * - ff, high R and C, 3.6 V, -25 °C
+     - 1.215 V, 0.7527 V
+     - 10.09 µA
+     - 7.74 µs
+     - 1.866 V
+   * - ff, high R and C, 3.0 V, 75 °C
+     - 1.212 V, 0.6778 V
+     - 14.12 µA
+     - 7.93 µs
+     - 1.725 V
+
+startup_slow was 0 µs at every crossing. The same six crossings on the
+schematic, with A1's loads still at 2/8 µm, also passed.
+
+Results on the schematic before the layout
+------------------------------------------
+
+The figures of this section come from the schematic before the layout, with
+each resistor one device and A1's loads at 2/8 µm.
 ``signoff run signoff/refpair.toml`` on 2026-12-23, with the sizing and
 start-up above, ended in SIGNOFF OPEN with every schematic item passing. The
-rows stay open because there is no layout. The run took 1 min 11 s wall and
+rows stayed open because there was no layout. The run took 1 min 11 s wall and
 7 min 25 s of CPU on 8 cores.
 
 .. list-table:: Schematic items
@@ -524,5 +750,5 @@ sigma was 53.5 ppm/°C and the row failed at 1,291 ppm/°C.
 
 startup_vdd moves by about 25 mV between runs of different time steps, because
 the band entry on the 1 ms ramp falls in VBG2's overshoot. Both ramp figures
-come from the schematic, without wiring parasitics. The crossings of the
-ranges were not run again with this sizing and start-up.
+come from the schematic, without wiring parasitics. The crossings were run
+later, on the extracted layout (Crossings, above).

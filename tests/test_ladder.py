@@ -251,10 +251,19 @@ def test_design_values_keep_the_kit_rules(kit):
     assert rules.via2 <= ladder.TRACK_VIA <= min(ladder.TRACK_WIDTH, ladder.RISER_WIDTH)
     assert rules.via1 <= ladder.HEAD_VIA <= ladder.RISER_WIDTH
     assert ladder.HEAD_VIA <= rules.res_head_length
-    for bar in kit.resistor_bars.values():
+    for size in ladder.SIZES:
+        bar = kit.resistor_bars[size.make().bar]
         assert bar.width - rules.res_spacing > ladder.RISER_WIDTH
+    for bar in kit.resistor_bars.values():
         assert all(value % rules.grid == 0 for value in (bar.width, bar.extracted_extra,
                                                          bar.head_inset))
+
+
+def test_bar_narrower_than_the_riser_is_refused(kit):
+    print("refuse a ladder of bars too narrow for its met2 risers")
+    narrow = ladder.ResistorLadder("narrow", groups=1, units=2, length=20000, bar="xhigh_0p69")
+    with pytest.raises(GeometryError, match="riser"):
+        narrow.layout(kit)
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -22,8 +22,8 @@ TEMP = 27
 
 # Take the bench facts from the specification
 SWEEP_RAMP_US = 1.0
-SWEEP_END_US = 150.0
-SWEEP_EARLY_US = 120.0
+SWEEP_END_US = 100.0
+SWEEP_EARLY_US = 70.0
 SWEEP_DRIFT_V = 20e-6
 RAMPS_US = {"slow": 1000.0, "fast": 1.0}
 BAND = 0.01
@@ -49,7 +49,8 @@ SWEEP_CASES = ("sweep_peak_falling", "sweep_dip_rising", "sweep_dead_vbg1", "swe
 RAMP_CASES = ("ramp_vbg1_slower", "ramp_vbg2_slower", "ramp_glitch", "ramp_off_vbg1",
               "ramp_off_vbg2", "ramp_inside", "ramp_inside_high", "ramp_dead_vbg1",
               "ramp_dead_vbg2", "ramp_high_vbg1", "ramp_high_vbg2", "ramp_high_idd",
-              "ramp_false_op", "ramp_ready_vbg1_later", "ramp_ready_vbg2_later")
+              "ramp_false_op", "ramp_ready_vbg1_later", "ramp_ready_vbg2_later",
+              "ramp_past_vbg1", "ramp_within_vbg1")
 
 # Second simulation of the ready supply, a ramp ten times slower than the bench's. At tt
 # the bench's 1 ms ramp overshoots into the band about 0.1 V below the slow ramp's entry,
@@ -496,6 +497,32 @@ def test_ramp_ending_off_its_dc_point_gives_no_figure(bench, case):
         assert f"rampup: {name} ramp ends off its DC point" in text
 
 
+def test_ramp_just_past_the_band_gives_no_figure(bench):
+    print("settle ramp_past_vbg1, which ends 1.02 % off its DC point")
+    assert parameters("ramp_past_vbg1")["lag1"] == pytest.approx(1.02 * BAND)
+    result = bench("ramp_past_vbg1")
+    assert not set(SETTLE_FIGURES + READY_FIGURES) & set(result.figures)
+    assert "rampup: slow ramp ends off its DC point" in log_text(result)
+
+
+def test_ramp_just_inside_the_band_gives_figures(bench):
+    print("settle ramp_within_vbg1, which ends 0.98 % off its DC point")
+    assert parameters("ramp_within_vbg1")["lag1"] == pytest.approx(0.98 * BAND)
+    result = bench("ramp_within_vbg1")
+    assert set(SETTLE_FIGURES + READY_FIGURES) <= set(result.figures)
+
+
+@pytest.mark.parametrize("text", [None, "garbled netlist\n.subckt refpair VDD\n"])
+def test_ramp_on_a_missing_or_garbled_netlist_fails(kit, tmp_path, text):
+    print(f"run the ramp bench on a {'missing' if text is None else 'garbled'} netlist")
+    netlist = tmp_path / "refpair.spice"
+    if text is not None:
+        netlist.write_text(text)
+    deck = without_models(refpair.rampup_deck(kit, netlist, CORNER, VDD, TEMP))
+    with pytest.raises(sim.SimError):
+        sim.run(deck, tmp_path / "run", required=SETTLE_FIGURES)
+
+
 def dc_reasons(text):
     return [line for line in text.splitlines()
             if line.startswith("rampup: ") and line.endswith(" at the DC point")]
@@ -834,22 +861,37 @@ def test_schematic_uses_only_spec_devices(kit):
     assert emitters.count("E2") == 8
     assert devices["XQ1"][0] == ["VSS", "VSS", "E1"]
 
-    # Give back each sized resistor from its length
+    # Give back each sized resistor from the lengths of its units
     notes = tomllib.loads(refpair.SIZING.read_text())["vbg2"]
     card = xhigh_card(kit)
-    resistors = {name: entry for name, entry in devices.items() if entry[1] in RESISTOR_WIDTHS}
-    assert sorted(resistors) == sorted(RESISTOR_NOTES)
-    for name, (nodes, model, params) in resistors.items():
-        note, width = RESISTOR_NOTES[name]
+    units = {name: entry for name, entry in devices.items() if entry[1] in RESISTOR_WIDTHS}
+    strings = {}
+    for name, (nodes, model, params) in units.items():
+        string = re.fullmatch(r"(X\w+?)_\d+", name)
+        assert string and string.group(1) in RESISTOR_NOTES, name
+        note, width = RESISTOR_NOTES[string.group(1)]
         assert RESISTOR_WIDTHS[model] == width, f"{name} is {model}"
         assert nodes[2] == "VSS"
         length = float(params["l"])
-        ohms = kit.xhigh.ohms(width, length)
-        by_card = card.unit_ohms(length, width)
-        print(f"  {name}: l = {length} um gives {ohms:.1f} ohm, {by_card:.1f} ohm by the card, "
+        totals = strings.setdefault(string.group(1), [0.0, 0.0, 0])
+        totals[0] += kit.xhigh.ohms(width, length)
+        totals[1] += card.unit_ohms(length, width)
+        totals[2] += 1
+    assert sorted(strings) == sorted(RESISTOR_NOTES)
+    for name, (ohms, by_card, count) in strings.items():
+        note = RESISTOR_NOTES[name][0]
+        print(f"  {name}: {count} units give {ohms:.1f} ohm, {by_card:.1f} ohm by the card, "
               f"sized {notes[note]} ohm")
+        assert count == refpair.RESISTOR_UNITS[name[1:]], name
+        if name in ("XRc1", "XRc2"):
+            continue
         assert ohms == pytest.approx(notes[note], rel=1e-4), name
         assert by_card == pytest.approx(notes[note], rel=1e-4), name
+
+    # Hold the divider to its total and its tap, which the unit counts set
+    divider = strings["XRc1"][0] + strings["XRc2"][0]
+    assert divider == pytest.approx(notes["rc1_ohm"] + notes["rc2_ohm"], rel=1e-4)
+    assert strings["XRc2"][0] / divider == pytest.approx(notes["tap"], abs=1e-4)
 
 
 # Run the ramp bench on the schematic without its start-up

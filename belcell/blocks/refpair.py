@@ -17,6 +17,9 @@ QA_UNITS = 1
 CORE_WIDTH = 5.73
 DIVIDER_WIDTH = 0.69
 
+# Equal units of each resistor string. The divider's 8 + 28 units set the tap at 7/9.
+RESISTOR_UNITS = {"R1": 2, "Ra": 20, "Rb": 8, "Rc1": 8, "Rc2": 28}
+
 # Mirror finger, four to a branch
 MIRROR = dict(w=4, l=16)
 MIRROR_FINGERS = 4
@@ -24,7 +27,7 @@ MIRROR_FINGERS = 4
 # A1
 PAIR = dict(w=8, l=8)
 PAIR_FINGERS = 8
-LOAD = dict(w=2, l=8)
+LOAD = dict(w=2, l=16)
 LOAD_FINGERS = 4
 COMPENSATION = dict(w=60, l=60)
 
@@ -49,11 +52,11 @@ HELD_O1 = 0.05
 RECOVER_WINDOW_US = 300.0
 
 # Bench
-SWEEP_RELTOL = 1e-6
+SWEEP_RELTOL = 1e-5
 SWEEP_VNTOL = 1e-8
 SWEEP_TEMPS = (-25, -15, -5, 5, 15, 25, 27, 35, 45, 55, 65, 75)
 SWEEP_RAMP_US = 1.0
-SWEEP_SETTLE_US = 150.0
+SWEEP_SETTLE_US = 100.0
 SWEEP_WINDOW_US = 30.0
 SWEEP_DRIFT_V = 20e-6
 NOMINAL_TEMP = 27
@@ -61,6 +64,9 @@ RAMPS_US = {"slow": 1000.0, "fast": 1.0}
 SETTLE_WINDOW_US = 300.0
 SETTLE_BAND = 0.01
 TIME_STEP_US = 0.5
+
+# Longest time step once the core has settled; it sets the cost of the extracted runs
+MAX_STEP_US = 2.0
 
 # Starting guess of the steady copy's DC point, from the design values
 GUESS_VBG1 = 1.2
@@ -125,6 +131,19 @@ class Sizing:
         if not isinstance(self.tap, (int, float)) or not 0 < self.tap < 1:
             raise SizingError(f"tap must lie between 0 and 1, not {self.tap!r}")
 
+    def strings(self, kit):
+        """Each resistor as a string of equal units: (count, width in um, unit l in um).
+
+        Both divider strings take one unit, so the tap is set by their counts alone.
+        """
+        divider = self.rc_ratio * self.r1 / (RESISTOR_UNITS["Rc1"] + RESISTOR_UNITS["Rc2"])
+        found = {}
+        for name, (ohms, width) in self.resistors().items():
+            count = RESISTOR_UNITS[name]
+            unit = divider if name in ("Rc1", "Rc2") else ohms / count
+            found[name] = (count, width, round(kit.xhigh.length(width, unit), 2))
+        return found
+
     def resistors(self):
         """Each resistor's value in ohm and its width in um."""
         divider = self.rc_ratio * self.r1
@@ -163,10 +182,13 @@ class RefPair:
         models = {CORE_WIDTH: kit.devices["res_xhigh_5p73"],
                   DIVIDER_WIDTH: kit.devices["res_xhigh_0p69"]}
 
+        strings = sizing.strings(kit)
+
         def resistor(name, first, second):
-            ohms, width = sizing.resistors()[name]
-            return device(f"R{name[1:]}", (first, second, "VSS"), models[width],
-                          l=round(kit.xhigh.length(width, ohms), 2))
+            count, width, length = strings[name]
+            nodes = [first] + [f"{name}_{index}" for index in range(1, count)] + [second]
+            return [device(f"{name}_{index}", (nodes[index], nodes[index + 1], "VSS"),
+                           models[width], l=length) for index in range(count)]
 
         def branch(index, output):
             return (repeat(f"MP{index}", MIRROR_FINGERS, (f"S{index}", "pbias", "VDD", "VDD"),
@@ -177,14 +199,14 @@ class RefPair:
         groups = [
             ("PTAT core", [device("Q1", ("VSS", "VSS", "E1"), pnp)]
              + repeat("Q2", CORE_RATIO, ("VSS", "VSS", "E2"), pnp)
-             + [resistor("R1", "N2", "E2")]),
+             + resistor("R1", "N2", "E2")),
             ("Mirror master, set by the second stage of A1", branch(0, "pbias")),
             ("Core copies", branch(1, "E1") + branch(2, "N2")),
-            ("Leg 1", branch(3, "VBG1") + [resistor("Ra", "VBG1", "EA")]
+            ("Leg 1", branch(3, "VBG1") + resistor("Ra", "VBG1", "EA")
              + repeat("QA", QA_UNITS, ("VSS", "VSS", "EA"), pnp)),
-            ("Leg 2 and the VBG2 divider", branch(4, "Y") + [resistor("Rb", "Y", "EB")]
+            ("Leg 2 and the VBG2 divider", branch(4, "Y") + resistor("Rb", "Y", "EB")
              + repeat("QB", sizing.qb_units, ("VSS", "VSS", "EB"), pnp)
-             + [resistor("Rc1", "Y", "VBG2"), resistor("Rc2", "VBG2", "VSS")]),
+             + resistor("Rc1", "Y", "VBG2") + resistor("Rc2", "VBG2", "VSS")),
             ("A1 tail", repeat("MT", MIRROR_FINGERS, ("T", "pbias", "VDD", "VDD"), pfet, MIRROR)),
             ("A1 input pair in its own n-well on the tail",
              repeat("MA", PAIR_FINGERS, ("D1", "E1", "T", "T"), pfet, PAIR)
@@ -223,20 +245,20 @@ def tcsweep_deck(kit, netlist, corner="tt", vdd=None, temps=SWEEP_TEMPS, model_s
                   netlist=Path(netlist).resolve(), cell=NAME, vdd=vdd, temps=temps,
                   nominal_index=temps.index(NOMINAL_TEMP), span=temps[-1] - temps[0],
                   reltol=SWEEP_RELTOL, vntol=SWEEP_VNTOL, ramp=SWEEP_RAMP_US, settle=SWEEP_SETTLE_US,
-                  window=SWEEP_WINDOW_US, drift=SWEEP_DRIFT_V, step=TIME_STEP_US,
+                  window=SWEEP_WINDOW_US, drift=SWEEP_DRIFT_V, step=TIME_STEP_US, max_step=MAX_STEP_US,
                   **live_window())
 
 
-def rampup_deck(kit, netlist, corner="tt", vdd=None, temp=None, ramps_us=None):
+def rampup_deck(kit, netlist, corner="tt", vdd=None, temp=None, ramps_us=None, model_lib=None):
     """Supply ramps of the reference pair against its own live DC point."""
     ramps_us = RAMPS_US if ramps_us is None else dict(ramps_us)
     if not ramps_us or any(not (isinstance(time, (int, float)) and math.isfinite(time)
                                 and time > 0) for time in ramps_us.values()):
         raise ValueError(f"ramp times must be positive numbers of us: {ramps_us}")
-    return render("bench_rampup.sp.j2", model_lib=kit.model_lib, corner=corner,
+    return render("bench_rampup.sp.j2", model_lib=model_lib or kit.model_lib, corner=corner,
                   netlist=Path(netlist).resolve(), cell=NAME, vdd=vdd, temp=temp,
                   ramps=ramps_us, window=SETTLE_WINDOW_US, band=SETTLE_BAND,
-                  step=TIME_STEP_US, **live_window(),
+                  step=TIME_STEP_US, max_step=MAX_STEP_US, **live_window(),
                   guess_vbg1=GUESS_VBG1, guess_vbg2=GUESS_VBG2, guess_pbias_drop=GUESS_PBIAS_DROP)
 
 

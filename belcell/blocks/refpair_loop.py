@@ -161,9 +161,9 @@ def hand_vectors(text):
     groups = {prefix: fingers(devices, prefix)
               for prefix in ("MB", "MN2", "MN3", "Q1", "Q2", "R1", "CC")}
     counts = {prefix: len(names) for prefix, names in groups.items()}
-    if min(counts.values()) == 0 or any(counts[prefix] != 1 for prefix in ("Q1", "R1", "CC")):
+    if min(counts.values()) == 0 or any(counts[prefix] != 1 for prefix in ("Q1", "CC")):
         found = ", ".join(f"{prefix} {count}" for prefix, count in counts.items())
-        raise LoopError(f"the hand estimate needs MB, MN2, MN3 and Q2 fingers and one Q1, R1 "
+        raise LoopError(f"the hand estimate needs MB, MN2, MN3, Q2 and R1 units and one Q1 "
                         f"and CC; found {found}")
 
     vectors = {}
@@ -180,7 +180,8 @@ def hand_vectors(text):
         vectors[f"gm_q2_{index}"] = device("q", name, "gm")
         vectors[f"gpi_q2_{index}"] = device("q", name, "gpi")
         vectors[f"ie_q2_{index}"] = device("q", name, "ie")
-    top, bottom = devices[groups["R1"][0]][0][:2]
+    # R1 is a string of units in series, written from its top
+    top, bottom = devices[groups["R1"][0]][0][0], devices[groups["R1"][-1]][0][1]
     vectors["r1_drop"] = f"v({node(top)}) - v({node(bottom)})"
     vectors["cc_farad"] = f"@c.x{HAND_COPY}.{groups['CC'][0].lower()}.c1[capacitance]"
 

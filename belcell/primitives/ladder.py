@@ -143,6 +143,9 @@ class ResistorLadder(Primitive):
     def layout(self, kit):
         bar = kit.resistor_bars[self.bar]
         rules = kit.rules
+        if bar.width - rules.res_spacing <= RISER_WIDTH:
+            raise GeometryError(f"{self.name}: a {bar.width} nm bar leaves no room between the "
+                                f"{RISER_WIDTH} nm met2 risers of neighbouring bars")
         head = rules.res_head_length
         pitch = bar.width + rules.res_spacing
         bars = self.bars()

@@ -8,6 +8,10 @@
 .param vdd={{ vdd }}
 {% endif %}
 
+* Shunt every node by 1 fS. Without it, gmin stepping of the DC point can drive a node
+* of a resistor string far enough that the kit resistor's voltage law overflows.
+.options rshunt=1e15 klu
+
 * Reference copy on a steady supply, guided to the live core for its DC point
 VDDref vdd_ref 0 {vdd}
 Xref vdd_ref 0 vbg1_ref vbg2_ref pbias_ref {{ cell }}
@@ -21,7 +25,7 @@ X{{ name }} vdd_{{ name }} 0 vbg1_{{ name }} vbg2_{{ name }} pbias_{{ name }} {{
 
 .control
 set num_threads=1
-tran {{ step }}u {{ ramps.values() | max + window }}u 0 {{ step }}u
+tran {{ step }}u {{ ramps.values() | max + window }}u 0 {{ max_step }}u
 
 * Take the final values and the supply current from the steady copy's DC point
 let final1 = v(vbg1_ref)[0]

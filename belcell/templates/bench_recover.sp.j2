@@ -8,6 +8,10 @@
 .param vdd={{ vdd }}
 {% endif %}
 
+* Shunt every node by 1 fS. Without it, gmin stepping of the DC point can drive a node
+* of a resistor string far enough that the kit resistor's voltage law overflows.
+.options rshunt=1e15 klu
+
 * Reference copy on a steady supply, guided to the live core for its DC point
 VDDref vdd_ref 0 {vdd}
 Xref vdd_ref 0 vbg1_ref vbg2_ref pbias_ref {{ cell }}

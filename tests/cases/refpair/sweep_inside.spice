@@ -1,6 +1,6 @@
 * Stand-in reference pair, just inside each limit of the sweep
 .subckt refpair VDD VSS VBG1 VBG2 pbias
-.param v1=1.2 rise1=50e-6 v2=0.75 rise2=25e-6 tail1=1.36e-3 tail2=1.36e-3 tau=30e-6 supply=3.3
+.param v1=1.2 rise1=50e-6 v2=0.75 rise2=25e-6 tail1=2.57e-4 tail2=2.57e-4 tau=30e-6 supply=3.3
 .param low1_temp=35 low1=1.11 high1_temp=45 high1=1.34 low2_temp=5 low2=0.56 high2_temp=15 high2=0.89
 .param idd=20e-6 high_idd_temp=55 high_idd=49.5e-6
 

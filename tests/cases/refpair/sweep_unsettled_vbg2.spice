@@ -1,6 +1,6 @@
 * Stand-in reference pair, VBG2 still creeping by 24 uV, VBG1 by 16 uV in the last 30 us
 .subckt refpair VDD VSS VBG1 VBG2 pbias
-.param v1=1.2 a=-5e-5 v2=0.75 c=-1.2e-3 tail1=1.36e-3 tail2=2.04e-3 tau=30e-6 supply=3.3
+.param v1=1.2 a=-5e-5 v2=0.75 c=-1.2e-3 tail1=2.57e-4 tail2=3.85e-4 tau=30e-6 supply=3.3
 
 * Charge a small tail of each output from the supply
 Bdrive1 drive1 VSS V = tail1*V(VDD, VSS)/supply

@@ -95,7 +95,7 @@ The converter takes its parts from the m sizes. res_ladder_m holds three strings
 
 ## Reference pair
 
-The reference pair (cell refpair) gives VBG1, flat in temperature, and VBG2, which falls so that VBG1 - VBG2 rises by about +1,460 ppm/°C and cancels the coefficient of res_xhigh_po in R·C·ΔV. It also exports pbias, the gate of its PMOS mirrors, to bias the converter. It exists as a schematic only (build/spice/refpair.spice, from belcell/templates/refpair.spice.j2 and belcell/blocks/refpair.py). doc/refpair.rst describes the circuit and reports the design study.
+The reference pair (cell refpair) gives VBG1, flat in temperature, and VBG2, which falls so that VBG1 - VBG2 rises by about +1,460 ppm/°C and cancels the coefficient of res_xhigh_po in R·C·ΔV. It also exports pbias, the gate of its PMOS mirrors, to bias the converter. Its schematic is build/spice/refpair.spice (from belcell/templates/refpair.spice.j2 and belcell/blocks/refpair.py), and its layout build/gds/refpair.gds, drawn by belcell/blocks/refpair_layout.py from the parts in refpair_pnp.py, refpair_resistors.py and refpair_mos.py. Its LEF is committed as views/refpair.lef. `signoff run signoff/refpair.toml` ends in `SIGNOFF PASS`: DRC, LVS, R+C extraction, the LEF, every row of the specification on the extracted netlist and the pnp_ratio fault. doc/refpair.rst is the block's user guide, with the figures of that run.
 
 | Port | What it is |
 |---|---|
@@ -115,9 +115,11 @@ A point is live when VBG1 lies from 1.1 to 1.35 V, VBG2 from 0.55 to 0.9 V and t
 
 | Command | What it holds |
 |---|---|
-| `make vbg1-sweep` | the tcsweep bench on the kit's ngspice model set, where res_xhigh_po drifts, at every corner of the locked limits; fails when VBG1 is over the vbg1_flat limit or a corner gives no figure |
+| `make vbg1-sweep` | the tcsweep bench on the extracted netlist of `signoff extract` with the kit's ngspice model set, where res_xhigh_po drifts, at every corner of the locked limits; fails when VBG1 is over the vbg1_flat limit or a corner gives no figure |
 | `make loop` | A1's loop gain by double injection at the gates of MN2 and MN3, at tt 27 °C, ss -25 °C and ff 75 °C; fails under 60° of phase margin |
 | `make study-check` | the VBG2 solver against the committed sizing |
+
+`make crossings` runs the rampup bench on the extracted netlist at the crossings of the ranges (ss at -25 °C and 3.0 V, ff at 75 °C and 3.0 V, and ss with low passives and ff with high passives at both ends of the temperature range). It is outside CI, and doc/refpair.rst gives its figures.
 
 tests/test_refpair_startup.py also releases the core from a held dead state (pbias low, pcas high, A1's output low) at every corner and at -25, 27 and 75 °C, and requires the start-up on and both references within 1 % in 100 µs.
 
@@ -127,7 +129,7 @@ tests/test_refpair_startup.py also releases the core from a held dead state (pbi
 
 ## Open items
 
-`signoff run signoff/primitives.toml` and `signoff run signoff/refpair.toml` end in `SIGNOFF OPEN` today. The reference pair has no layout yet, so each of its rows stays open while the schematic holds it (the items ROW/schematic, which pass at tt, ss and ff). The LVS items of the six guard rings stay open with a reason that starts with `tool:`, because signoff's LVS refuses a schematic without a device and a bare guard ring has none. The layout check stands in for them. signoff/pending lists every open item, and CI prints it.
+`signoff run signoff/refpair.toml` ends in `SIGNOFF PASS`. `signoff run signoff/primitives.toml` ends in `SIGNOFF OPEN` today. Its LVS items of the six guard rings stay open with a reason that starts with `tool:`, because signoff's LVS refuses a schematic without a device and a bare guard ring has none. The layout check stands in for them. signoff/pending lists every open item, and CI prints it.
 
 ## Layout of the repository
 
@@ -135,10 +137,11 @@ tests/test_refpair_startup.py also releases the core from a held dead state (pbi
 |---|---|
 | belcell/ | kit facts, geometry, the Tcl writer, the Magic and ngspice runners, the build, characterisation and path resistances |
 | belcell/primitives/ | the primitives and their declared sizes |
-| belcell/blocks/ | the reference pair, its solved sizing and the loop-gain bench of A1 |
+| belcell/blocks/ | the reference pair, its solved sizing, its layout parts and assembly, the loop-gain bench of A1 and the crossings runner |
 | belcell/sizing/ | the temperature-coefficient benches, the VEB bench and the VBG2 solver |
 | belcell/checks/ | the layout check and its list of cells (layout/), and the own VBG1 sweep on the ngspice model set |
 | belcell/templates/ | Jinja2 templates of schematics and testbenches |
 | signoff/ | signoff configurations, the locked limits and the list of open items |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
+| views/ | committed hand-over views (views/refpair.lef, written by `make` into build/lef/ and compared by signoff's rebuilt check) |
 | doc/ | the design review table, the cell reports (doc/pnp_cc8.rst and the others), the reference pair and its study (doc/refpair.rst) and study decks under doc/review/ |
