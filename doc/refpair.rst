@@ -451,7 +451,9 @@ a bow with its extreme inside the range, settling before and after the ramp end,
 a ringing reference, dead and unsettled points, level ends, each bound of the
 live window just inside and just past, the false point of finding 20, and the
 ready supply in both orders (VBG1 later and VBG2 later), including a case at
-2.713 V. The ready supply was compared once with a second simulation. An
+2.713 V, a reference that ends 1.02 % off its DC point (no figure) and one
+that ends 0.98 % off (figures), and a missing or garbled netlist, on which the
+run fails. The ready supply was compared once with a second simulation. An
 upward .dc sweep of VDD from 0 to 3.3 V in 1 mV steps at tt and 27 °C needed
 gmin stepping at every point, took 486 s of CPU and landed on false points at
 seven supplies (VBG2 read 7,478 V at 1.55 V). Its first entry into the 1 %

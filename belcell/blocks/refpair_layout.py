@@ -123,9 +123,9 @@ def route_channel(cell, pins, tracks, left, right):
             shapes.append(("via4", Box.around(x, middle, VIA4)))
             shapes.append(("met5", Box.around(x, middle, max(PAD_MET5, track.height))))
         x1 = min(min(xs) - PAD_MET5, left)
-        x2 = max(max(xs) + PAD_MET5, x1 + PAD_MET5)
-        if net in tracks and right is not None:
-            x2 = max(x2, right) if net in WIDE_NETS else x2
+        x2 = max(xs) + PAD_MET5
+        if net in WIDE_NETS and right is not None:
+            x2 = max(x2, right)
         drawn[net].append(("met5", Box(x1, track.y1, x2, track.y2)))
     for net, shapes in drawn.items():
         for layer, box in shapes:

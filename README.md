@@ -108,7 +108,7 @@ Its resistor ratios, divider tap and Qb count come from the VBG2 solver. `make s
 
 | Bench | Figures | Method |
 |---|---|---|
-| tcsweep | vbg1_tc_ppm, dv_tc_ppm, vbg2_tc_ppm | at each of 12 temperatures from -25 to 75 °C the supply ramps in 1 µs and the core settles for 150 µs; box coefficient against 27 °C |
+| tcsweep | vbg1_tc_ppm, dv_tc_ppm, vbg2_tc_ppm | at each of 12 temperatures from -25 to 75 °C the supply ramps in 1 µs and the core settles for 100 µs; box coefficient against 27 °C |
 | rampup | settle_slow_us, settle_fast_us, ready_vdd_slow, idd_ua | supply ramps of 1 ms and 1 µs against the DC point of a copy on a steady supply; ready_vdd_slow is the supply on the 1 ms ramp where both references first come within 1 %; no figure when that point is not live or a ramp ends more than 1 % off it |
 
 A point is live when VBG1 lies from 1.1 to 1.35 V, VBG2 from 0.55 to 0.9 V and the supply current is under 50 µA. Three own checks of the reference pair run in `make test`:
