@@ -1,9 +1,9 @@
 # Reference pair PNP devices
 
 from belcell.blocks.refpair import Sizing
-from belcell.geometry import Box, GeometryError, Layout, ring, tap_ring, via_stack
-from belcell.primitives.pnp import (ARRAY_GAP, BASE_VIA, SPINE_GAP, SPINE_WIDTH, TAP_CONTACT_END,
-                                    VIA2_OVERHANG, PnpArray)
+from belcell.geometry import Box, Layout, tap_ring, via_stack
+from belcell.primitives.pnp import (ARRAY_GAP, BASE_VIA, SPINE_WIDTH, VIA2_OVERHANG, PnpArray,
+                                    collector_grid)
 
 NAME = "refpair_pnp"
 UNIT = "3p40"
@@ -74,35 +74,11 @@ class LegArray:
         for column, row, role in self.sites():
             self.array._site(cell, unit, column * unit.pitch, row * unit.pitch, role)
 
-        self._grid(cell, unit, outer)
+        collector_grid(cell, unit, self.columns, self.rows)
         self._ties(cell, unit)
         self._emitters(cell, unit, outer)
         cell.order_ports(self.ports)
         return cell
-
-    def _grid(self, cell, unit, outer):
-        half, contact, end = unit.tap_half, unit.tap_contact_half, TAP_CONTACT_END
-        columns = [column * unit.pitch for column in range(self.columns + 1)]
-        rows = [row * unit.pitch for row in range(self.rows + 1)]
-
-        # Grid the p-tap collector
-        for layer in ("ptap", "li"):
-            for x in columns:
-                cell.rect(layer, x - half, outer.y1, x + half, outer.y2)
-            for y in rows:
-                cell.rect(layer, outer.x1, y - half, outer.x2, y + half)
-        for x in columns:
-            cell.rect("ptap_contact", x - contact, outer.y1 + end, x + contact, outer.y2 - end)
-        for y in rows:
-            cell.rect("ptap_contact", outer.x1 + end, y - contact, outer.x2 - end, y + contact)
-
-        # Cover the outer loop in met1
-        ring(cell, "met1", outer, 2 * half)
-        for x in (columns[0], columns[-1]):
-            cell.rect("mcon", x - contact, outer.y1 + end, x + contact, outer.y2 - end)
-        for y in (rows[0], rows[-1]):
-            cell.rect("mcon", outer.x1 + end, y - contact, outer.x2 - end, y + contact)
-        cell.port("C", "met1", Box(outer.x1, outer.y1, outer.x2, outer.y1 + 2 * half))
 
     def _ties(self, cell, unit):
         width = self.columns * unit.pitch
@@ -165,12 +141,10 @@ def pnp_layout(kit, sizing=None):
     # Find the array's spines
     span = core_array.size * pitch
     grid = Box(-half, -half, span + half, span + half)
-    e2_left = grid.x1 - ARRAY_GAP - SPINE_WIDTH
-    b_left = e2_left - SPINE_GAP - SPINE_WIDTH
-    b_right = grid.x2 + ARRAY_GAP + SPINE_WIDTH + SPINE_GAP
+    spines = core_array.spines(unit)
+    e2_left, b_left = spines["e2_left"].x1, spines["b_left"].x1
+    b_right = spines["b_right"].x1
     core_box = core.bbox()
-    if (core_box.x1, core_box.x2) != (b_left, b_right + SPINE_WIDTH):
-        raise GeometryError(f"{NAME}: the array's B spines are not where this part joins them")
     e1_bar = next(port.box for port in core.ports if port.name == "E1")
 
     # Set the legs beside it

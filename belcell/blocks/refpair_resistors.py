@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from belcell.blocks.refpair import RefPair, Sizing
 from belcell.geometry import Box, GeometryError, Layout, tap_ring, via_stack
+from belcell.primitives.ladder import paint_bar
 
 NAME = "refpair_resistors"
 CORE_BAR = "xhigh_5p73"
@@ -239,14 +240,7 @@ class Row:
                 self._strap(cell, bar.index, self.head + bar.length)
 
     def _bar(self, cell, bar):
-        x = self.x(bar.index)
-        top = self.head + bar.length
-        cell.rect("res_xhigh", x, self.head, x + self.bar.width, top)
-        for y in (0, top):
-            box = Box(x, y, x + self.bar.width, y + self.head)
-            cell.paint("res_head", box)
-            cell.paint("mcon", box.shrunk(self.bar.head_inset))
-            cell.paint("met1", box)
+        paint_bar(cell, self.bar, self.x(bar.index), self.head, bar.length)
 
     def _strap(self, cell, index, y):
         middle = (self.outer.x1 + self.outer.x2) // 2

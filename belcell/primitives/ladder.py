@@ -49,6 +49,17 @@ class Jumper:
     track: int = 0
 
 
+def paint_bar(cell, bar, x, head, length):
+    """One bar from y = 0: a body of the given length between two contacted heads in met1."""
+    top = head + length
+    cell.rect("res_xhigh", x, head, x + bar.width, top)
+    for y in (0, top):
+        box = Box(x, y, x + bar.width, y + head)
+        cell.paint("res_head", box)
+        cell.paint("mcon", box.shrunk(bar.head_inset))
+        cell.paint("met1", box)
+
+
 def port_name(group, junction):
     return f"R{group}_{junction}"
 
@@ -213,13 +224,7 @@ class ResistorLadder(Primitive):
         return cell
 
     def _bar(self, cell, bar, x, head):
-        top = head + self.length
-        cell.rect("res_xhigh", x, head, x + bar.width, top)
-        for y in (0, top):
-            box = Box(x, y, x + bar.width, y + head)
-            cell.paint("res_head", box)
-            cell.paint("mcon", box.shrunk(bar.head_inset))
-            cell.paint("met1", box)
+        paint_bar(cell, bar, x, head, self.length)
 
     def _riser(self, cell, x, head_centre, track):
         """Rise on met2 from a head to the track that starts at y = track."""

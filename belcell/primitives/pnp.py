@@ -22,6 +22,33 @@ TAP_CONTACT_END = 200
 EMITTER_VIA = {"3p40": 400, "0p68": 280}
 
 
+def collector_grid(cell, unit, columns, rows):
+    """Paint the p-tap collector grid of columns x rows sites, whose outer loop is the guard ring."""
+    half, contact = unit.tap_half, unit.tap_contact_half
+    end = TAP_CONTACT_END
+    box = Box(-half, -half, columns * unit.pitch + half, rows * unit.pitch + half)
+    xs = [line * unit.pitch for line in range(columns + 1)]
+    ys = [line * unit.pitch for line in range(rows + 1)]
+
+    def lines(layer, width, inset, xs, ys):
+        for k in range(max(len(xs), len(ys))):
+            if k < len(xs):
+                cell.rect(layer, xs[k] - width, box.y1 + inset, xs[k] + width, box.y2 - inset)
+            if k < len(ys):
+                cell.rect(layer, box.x1 + inset, ys[k] - width, box.x2 - inset, ys[k] + width)
+
+    # Grid the p-tap collector, its outer loop being the guard ring
+    lines("ptap", half, 0, xs, ys)
+    lines("ptap_contact", contact, end, xs, ys)
+    lines("li", half, 0, xs, ys)
+
+    # Cover the outer loop in met1 for the collector port
+    ring(cell, "met1", box, 2 * half)
+    lines("mcon", contact, end, (xs[0], xs[-1]), (ys[0], ys[-1]))
+    cell.port("C", "met1", Box(box.x1, box.y1, box.x2, box.y1 + 2 * half))
+    return box
+
+
 class PnpArray(Primitive):
     """Q1 in the centre of a 3 x 3 block, eight Q2 units around it, dummy rings outside.
 
@@ -106,28 +133,20 @@ class PnpArray(Primitive):
             via_stack(cell, x + centre, y + centre, self.via, ("via1",))
 
     def _collector(self, cell, unit, span):
-        half, contact = unit.tap_half, unit.tap_contact_half
-        end = TAP_CONTACT_END
-        lo, hi = -half, span + half
-        lines = [line * unit.pitch for line in range(self.size + 1)]
+        collector_grid(cell, unit, self.size, self.size)
 
-        # Grid the p-tap collector, its outer loop being the guard ring
-        for k in lines:
-            cell.rect("ptap", k - half, lo, k + half, hi)
-            cell.rect("ptap", lo, k - half, hi, k + half)
-        for k in lines:
-            cell.rect("ptap_contact", k - contact, lo + end, k + contact, hi - end)
-            cell.rect("ptap_contact", lo + end, k - contact, hi - end, k + contact)
-        for k in lines:
-            cell.rect("li", k - half, lo, k + half, hi)
-            cell.rect("li", lo, k - half, hi, k + half)
-
-        # Cover the outer loop in met1 for the collector port
-        ring(cell, "met1", Box(lo, lo, hi, hi), 2 * half)
-        for k in (0, span):
-            cell.rect("mcon", k - contact, lo + end, k + contact, hi - end)
-            cell.rect("mcon", lo + end, k - contact, hi - end, k + contact)
-        cell.port("C", "met1", Box(lo, lo, hi, lo + 2 * half))
+    def spines(self, unit):
+        """The met3 spines and bars of E2 and B, in the order they are painted."""
+        lo, hi = -unit.tap_half, self.size * unit.pitch + unit.tap_half
+        e2_bar = Box(lo - ARRAY_GAP - SPINE_WIDTH, lo - ARRAY_GAP - SPINE_WIDTH,
+                     hi + ARRAY_GAP + SPINE_WIDTH, lo - ARRAY_GAP)
+        b_bar = Box(e2_bar.x1 - SPINE_WIDTH - SPINE_GAP, e2_bar.y1 - SPINE_WIDTH - SPINE_GAP,
+                    e2_bar.x2 + SPINE_WIDTH + SPINE_GAP, e2_bar.y1 - SPINE_GAP)
+        return {"e2_bar": e2_bar, "b_bar": b_bar,
+                "e2_left": Box(e2_bar.x1, e2_bar.y1, e2_bar.x1 + SPINE_WIDTH, hi),
+                "e2_right": Box(e2_bar.x2 - SPINE_WIDTH, e2_bar.y1, e2_bar.x2, hi),
+                "b_left": Box(b_bar.x1, b_bar.y1, b_bar.x1 + SPINE_WIDTH, hi),
+                "b_right": Box(b_bar.x2 - SPINE_WIDTH, b_bar.y1, b_bar.x2, hi)}
 
     def _straps(self, cell, unit, span):
         pitch, half, via = unit.pitch, unit.tap_half, self.via
@@ -135,15 +154,11 @@ class PnpArray(Primitive):
         lo, hi = -half, span + half
 
         # Place the spines, E2 inside B, mirrored about the array and joined by bars below it
-        e2_bar = Box(lo - ARRAY_GAP - SPINE_WIDTH, lo - ARRAY_GAP - SPINE_WIDTH,
-                     hi + ARRAY_GAP + SPINE_WIDTH, lo - ARRAY_GAP)
-        b_bar = Box(e2_bar.x1 - SPINE_WIDTH - SPINE_GAP, e2_bar.y1 - SPINE_WIDTH - SPINE_GAP,
-                    e2_bar.x2 + SPINE_WIDTH + SPINE_GAP, e2_bar.y1 - SPINE_GAP)
-        e2_left = Box(e2_bar.x1, e2_bar.y1, e2_bar.x1 + SPINE_WIDTH, hi)
-        e2_right = Box(e2_bar.x2 - SPINE_WIDTH, e2_bar.y1, e2_bar.x2, hi)
-        b_left = Box(b_bar.x1, b_bar.y1, b_bar.x1 + SPINE_WIDTH, hi)
-        b_right = Box(b_bar.x2 - SPINE_WIDTH, b_bar.y1, b_bar.x2, hi)
-        for shape in (e2_bar, b_bar, e2_left, e2_right, b_left, b_right):
+        spines = self.spines(unit)
+        e2_bar, b_bar = spines["e2_bar"], spines["b_bar"]
+        e2_left, e2_right = spines["e2_left"], spines["e2_right"]
+        b_left, b_right = spines["b_left"], spines["b_right"]
+        for shape in spines.values():
             cell.paint("met3", shape)
 
         def drop(spine, y1, y2):
