@@ -7,12 +7,12 @@ BUILD ?= build
 EXTRACTED = build/extracted/refpair.spice
 
 .PHONY: all test unit check-layout signoff extract characterize study study-check vbg1-sweep loop \
-	crossings clean
+	crossings a2-loop copy copy-spread input-full clean
 
 all:
 	$(PYTHON) -m belcell.build --out $(BUILD)
 
-test: all unit check-layout signoff vbg1-sweep loop study-check
+test: all unit check-layout signoff vbg1-sweep loop study-check a2-loop copy copy-spread
 
 unit:
 	$(PYTHON) -m pytest -q
@@ -49,6 +49,27 @@ crossings: extract
 
 loop: all
 	$(PYTHON) -m belcell.blocks.refpair_loop --netlist $(BUILD)/spice/refpair.spice --out $(BUILD)/loop
+
+# Converter input stage on its schematic: CI runs the short forms, input-full every point
+INPUT_NETLISTS = --refpair $(BUILD)/spice/refpair.spice
+
+a2-loop: all
+	$(PYTHON) -m belcell.blocks.vfc.a2_loop --short $(INPUT_NETLISTS) \
+		--netlist $(BUILD)/spice/vfc_input.spice --out $(BUILD)/vfc_input/loop
+
+copy: all
+	$(PYTHON) -m belcell.blocks.vfc.copy --short $(INPUT_NETLISTS) \
+		--block $(BUILD)/spice/vfc_input.spice --out $(BUILD)/vfc_input/copy
+
+copy-spread: all
+	$(PYTHON) -m belcell.blocks.vfc.copy --samples 30 $(INPUT_NETLISTS) \
+		--block $(BUILD)/spice/vfc_input.spice --out $(BUILD)/vfc_input/spread
+
+input-full: all
+	$(PYTHON) -m belcell.blocks.vfc.a2_loop $(INPUT_NETLISTS) \
+		--netlist $(BUILD)/spice/vfc_input.spice --out $(BUILD)/vfc_input/loop_full
+	$(PYTHON) -m belcell.blocks.vfc.copy $(INPUT_NETLISTS) \
+		--block $(BUILD)/spice/vfc_input.spice --out $(BUILD)/vfc_input/copy_full
 
 clean:
 	rm -rf $(BUILD) spec

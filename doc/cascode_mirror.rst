@@ -226,7 +226,7 @@ that tracks the process, such as the reference pair's cascode line.
 The bench
 ---------
 
-The mirror bench (deck build/benches/mirror.sp, rendered by ``bench_deck`` in
+The mirror bench (deck build/benches/primitives/mirror.sp, rendered by ``bench_deck`` in
 belcell/primitives/mirror.py from bench_mirror.sp.j2) draws the design current
 from IN of a pfet cell, or feeds it into IN of an nfet cell, through an ideal
 source. It holds OUT at 1.0 V, the middle of the converter's capacitor window,

@@ -14,9 +14,11 @@ interdigitated differential pair, the cascode mirror, the resistor ladder and
 the unit-cap MIM array, each at three sizes, with the layout check and the
 benches pnp, pair, mirror, ladder and mim. The reference pair is drawn
 and signed off after extraction with its benches tcsweep and rampup, its
-resistor ratios come from the VBG2 solver, and doc/refpair.rst reports it. Nothing of the
-converter exists yet. A test marked "not yet written" below covers nothing
-today, and the part named with it is the one that will write it.
+resistor ratios come from the VBG2 solver, and doc/refpair.rst reports it. The
+converter's input stage and timing currents exist as a schematic with their own
+benches (doc/vfc_input.rst); nothing of the converter is drawn yet. A test
+marked "not yet written" below covers nothing today, and the part named with it
+is the one that will write it.
 
 Findings of the design review
 -----------------------------
@@ -470,7 +472,9 @@ Third review of the reference pair
 A probe ran the reference pair schematic at every corner, at the crossings and
 under supply faults ("Design review of the architecture", section Third
 review). Its four findings on the reference pair are below. Findings 15 to 18
-concern the converter and come with its issues.
+concern the converter and come with its issues. Findings 16 and 17 are listed
+with what covers them so far, since the converter's input stage exists as a
+schematic (doc/vfc_input.rst).
 
 .. list-table::
    :header-rows: 1
@@ -481,6 +485,34 @@ concern the converter and come with its issues.
      - Severity
      - Fix, or why there is none
      - Covered by
+   * - 16
+     - With C taken as the 16 MIM devices (9.969 pF), the array's own fringe
+       (504 fF) and about 52 fF of comparator input made the full scale
+       460 kHz at tt and the gain error 8.1 % at 1.8 V.
+     - serious
+     - The law's C is every extracted capacitance between vcap and the
+       bottom-plate net, other loading of vcap is held under 1 %, and R is
+       re-centred from the delivered frequency. The input stage takes R as one
+       parameter (R_OHMS, 370 kΩ), with Rtop, Rbot and Rvi as four 5.73 µm
+       units each whose length follows R.
+     - tests/test_vfc_input_stage.py: test_resistor_units_make_r and
+       test_r_is_one_parameter (R within 0.01 % of the parameter from the
+       units' law, and a halved R). The copy bench's second simulation found
+       about 8 fF of the cell's own capacitance on vcap (doc/vfc_input.rst),
+       0.08 % of C. The transfer bench and the gain row (converter, not yet
+       written).
+   * - 17
+     - cascode_mirror_m gave a ratio sigma of 3.33 % at 0.5 µA and diffpair_m
+       an offset sigma of 3.7 mV, so the spread row could not pass.
+     - serious
+     - The input stage's devices are sized from the matching budget:
+       1,920 µm² a side for A2's pair, low-W/L loads of 480 µm², copies of
+       1,280 µm² and a sink of 1,536 µm² a device (doc/vfc_input.rst, Device
+       sizes).
+     - ``make copy-spread`` in CI: 30 samples at VIN = 0.2 V gave a sigma of
+       0.719 % for the mean copy error (target 0.8 %) and 0.547 mV for A2's
+       offset (target 0.67 mV); it fails past either target. The spread bench
+       and the gain_error_spread row (converter, not yet written).
    * - 19
      - On the ngspice model set, where the PNP card follows the corner, VBG1
        reached 33.5 ppm/°C at ss against 30, with 17.5 at tt and 10.2 at ff.
@@ -561,3 +593,102 @@ of the project ramps the ngspice set slowly: the own VBG1 sweep ramps in 1 µs.
 A search of this kind is not a proof that the live core is the only DC
 solution, and it was not repeated on the extracted layout, where the rows and
 the crossings ran instead.
+
+Review of the input stage before the layout
+-------------------------------------------
+
+Before the converter's input stage was drawn, a reviewer who had no part in it
+tried to break its own choices on the schematic: A2's topology and
+compensation, the steering and the dump node's bias, with the plan and the
+requirements. It ran about 40 minutes of wall time on a copy of the first
+sizing (pair 8 x 8/16 µm a side at a 0.2 µA tail, loads 2 x 5/20 µm, copies
+4 x 8/20 µm, sink 4 x 10/20 µm, R2 50 kΩ). It did not run extracted
+parasitics, the sf and fs corners, mismatch other than at tt and 27 °C, noise
+or supply rejection. Findings 23, 25 and 29 were answered by runs of the
+project's benches on the final sizes. The failing cases of 24, 26, 27 and 28
+are the reviewer's runs on the first sizing and were not run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - 23
+     - 39 live mismatch samples at tt, 27 °C, VIN 0.2 V gave a sigma of 1.20 %
+       for the mean copy error and 0.86 mV for A2's offset, against 0.8 % and
+       0.67 mV. The load gave about 0.82 mV of the offset, and the copies'
+       fingers spread by 1.3 %.
+     - serious
+     - The pair grew to 12 fingers of 2 x 4/20 µm a side, whose larger gate
+       voltage also keeps it working at ff and 75 °C; the loads to 2 fingers of
+       3 x 4/20 µm (W/L 0.13); the copies to 8 fingers of 2 x 4/20 µm; the sink
+       to 6 fingers of 2 x 8/16 µm. R2 went to 100 kΩ and MN2 to 12 x 4/20 µm
+       to hold the phase margin and O2's level.
+     - ``make copy-spread`` in CI: 0.719 % and 0.547 mV over 30 samples, failing
+       past either target. tests/test_vfc_copy.py takes each sigma just past its
+       limit.
+   * - 24
+     - ngspice converged with S2 near 37 kV, MN2 off, A at 8 µV and no timing
+       current (tt, 27 °C, VIN 5 mV, and 3 of 160 mismatch solves), and a
+       200 µs transient held that point. The kit's res_xhigh_po law turns
+       negative there, so it is a model artefact.
+     - serious for the benches
+     - A PMOS junction MCL with its drain on S2 and gate, source and body on
+       VDD, which never conducts in operation. The reviewer saw no dead solve in
+       120 with it; with its body on S2 it made a real latch. Every bench also
+       refuses a point with A more than 20 mV from vmid or the references out
+       of their window.
+     - tests/test_vfc_input_stage.py: test_clamp_on_s2_can_only_conduct_above_vdd.
+       tests/test_vfc_a2_loop.py and tests/test_vfc_copy.py refuse dead points
+       just past each bound. On the final sizes, every point of ``make
+       input-full`` and all 30 samples of ``make copy-spread`` were live.
+   * - 25
+     - The phase margin held at every point run, but its least, 63.0° with
+       6.0 dB of gain margin, came at ff, -25 °C with high resistors, low
+       capacitors and 200 fF on A and G, 3° before any extracted parasitic.
+     - watch
+     - No change beyond finding 23's. On the final sizes the schematic holds
+       63.3 to 67.5° and at least 15.7 dB at every corner, temperature and
+       input end with 100 fF on A and G.
+     - ``make a2-loop`` in CI (fails under 60°), ``make input-full``. The
+       crossings and the extracted netlist are left to the layout.
+   * - 26
+     - At ss, -25 °C and 3.0 V, with a 10 µs supply ramp and VIN applied, node A
+       came within 1 % after 96 µs (0.2 V) and 109 µs (2.0 V), overshooting
+       by +39 % at 0.2 V on the way, since O2 slews at 0.2 µA into 9.3 pF.
+     - moderate
+     - None in this issue. The converter's start-up bench must allow for it,
+       and the stretch row startup (50 µs) is likely to miss.
+     - Not covered. The stretch row startup stays pending as
+       unbuilt:stretch:startup.
+   * - 27
+     - At VIN = 0 a systematic offset of +1.0 to +2.0 mV leaves 5.5 to 10.6 nA
+       flowing, so FOUT would run at about 0.5 to 1 kHz instead of stopping,
+       and the error is +4 to +12 % at VIN 20 mV.
+     - minor
+     - None; the law is judged from 0.2 V. The dead zone below the measured
+       range that "belcell architecture", section Window comparator and latch,
+       expects does not hold, and the datasheet must say so.
+     - Not covered.
+   * - 28
+     - DP spans 0.75 to 1.31 V at full scale over the corners, above VBG1 at
+       ss, -25 °C. With 0.1 ns edges at most 12 fC reaches vcap per edge
+       (0.24 % of C·ΔV), and the discharge slope was 0.26 % shallower than the
+       charge slope, about 25 fF more on vcap from OD while discharging.
+     - minor
+     - None yet. Nothing collapsed in the steering transient. The 25 fF counts
+       against the 100 fF that the error budget allows on vcap.
+     - The copy bench's second simulation (about 8 fF seen on the charging
+       side). The converter's transfer bench (not yet written).
+   * - 29
+     - The cell draws 23.8 µA at full scale, against the 18 µA that the
+       supply table gives the copies.
+     - minor
+     - None; the total stays far under 200 µA. On the final sizes the cell
+       draws 28.5 to 29.1 µA while charging and 23.1 to 23.6 µA while
+       discharging at 2.0 V, about 7 µA over its share.
+     - ``make copy`` prints each instance's supply current at every step.

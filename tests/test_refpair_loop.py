@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from belcell import kit as kits
+from belcell.blocks import loop as shared
 from belcell.blocks import refpair_loop as loop
 from belcell.blocks.refpair import RefPair
 from plants import stand_in_parameters
@@ -109,10 +110,10 @@ def hand_margins(gain, found):
     unity = bisect(lambda f: abs(hand_gain(f, gain, found)) - 1, 1e-3, 1e12)
     phase_margin = 180 + hand_phase(unity, found)
     if len(found) < 3:
-        return loop.Margins(unity, phase_margin)
+        return shared.Margins(unity, phase_margin)
     crossover = bisect(lambda f: hand_phase(f, found) + 180, 1e-3, 1e12)
     gain_margin = -20 * math.log10(abs(hand_gain(crossover, gain, found)))
-    return loop.Margins(unity, phase_margin, crossover, gain_margin)
+    return shared.Margins(unity, phase_margin, crossover, gain_margin)
 
 
 def assert_margins(measured, expected, label):
@@ -152,10 +153,10 @@ def test_hand_tolerances_catch_a_factor_of_two_and_a_sign():
     assert abs(moved.gain_margin_db - expected.gain_margin_db) > 10 * GAIN_DB
 
     # Refuse the same loop with its sign turned
-    frequency = [10 ** (index / loop.PER_DECADE) for index in range(loop.sweep_rows())]
+    frequency = [10 ** (index / shared.PER_DECADE) for index in range(shared.sweep_rows())]
     gain = [-hand_gain(f, values["gain"], found) for f in frequency]
-    with pytest.raises(loop.LoopError, match="not negative feedback"):
-        loop.margins(frequency, gain)
+    with pytest.raises(shared.LoopError, match="not negative feedback"):
+        shared.margins(frequency, gain)
 
 
 def test_gate_load_separates_the_injection_from_the_break(bench):
@@ -265,16 +266,16 @@ def test_hand_estimate_on_a_netlist_without_its_devices_fails(kit, tmp_path):
 def table(bench, tmp_path):
     source = bench("loop_three_pole")
     assert source.refusal is None
-    copy = tmp_path / loop.TABLE
-    shutil.copy(source.run_dir / loop.TABLE, copy)
+    copy = tmp_path / shared.TABLE
+    shutil.copy(source.run_dir / shared.TABLE, copy)
     return copy
 
 
 def test_table_reads_the_whole_sweep(table):
     print("read the three-pole table")
-    frequency, gain, probe = loop.read_table(table)
-    assert len(frequency) == len(gain) == len(probe) == loop.sweep_rows()
-    assert frequency[0] == pytest.approx(loop.START_HZ) and frequency[-1] == pytest.approx(loop.STOP_HZ)
+    frequency, gain, probe = shared.read_table(table)
+    assert len(frequency) == len(gain) == len(probe) == shared.sweep_rows()
+    assert frequency[0] == pytest.approx(shared.START_HZ) and frequency[-1] == pytest.approx(shared.STOP_HZ)
 
 
 def rewrite(table, edit):
@@ -297,27 +298,27 @@ def rewrite(table, edit):
 def test_table_refuses_garbled_output(table, edit, reason):
     print(f"read a garbled table, which must fail on its {reason}")
     rewrite(table, edit)
-    with pytest.raises(loop.LoopError, match=reason):
-        loop.read_table(table)
+    with pytest.raises(shared.LoopError, match=reason):
+        shared.read_table(table)
 
 
 def test_table_refuses_a_missing_file(tmp_path):
     print("read a table that is not there")
-    with pytest.raises(loop.LoopError, match="cannot read"):
-        loop.read_table(tmp_path / loop.TABLE)
+    with pytest.raises(shared.LoopError, match="cannot read"):
+        shared.read_table(tmp_path / shared.TABLE)
 
 
 def test_table_refuses_undecodable_bytes(table):
     print("read a table that is not text")
     table.write_bytes(table.read_bytes()[:200] + b"\xff\xfe\n")
-    with pytest.raises(loop.LoopError):
-        loop.read_table(table)
+    with pytest.raises(shared.LoopError):
+        shared.read_table(table)
 
 
 # Refuse loops without a single gain crossing
 
 def synthetic(gain):
-    frequency = [10 ** (index / loop.PER_DECADE) for index in range(loop.sweep_rows())]
+    frequency = [10 ** (index / shared.PER_DECADE) for index in range(shared.sweep_rows())]
     return frequency, [gain(f) for f in frequency]
 
 
@@ -328,22 +329,22 @@ def test_margins_refuse_a_gain_that_rises_through_one_again():
         return damped / (1 - (f / 1e6) ** 2 + damped)
 
     frequency, gain = synthetic(lambda f: 100 / complex(1, f / 1e3) + 5 * resonance(f))
-    with pytest.raises(loop.LoopError, match="rises through 1 again"):
-        loop.margins(frequency, gain)
+    with pytest.raises(shared.LoopError, match="rises through 1 again"):
+        shared.margins(frequency, gain)
 
 
 def test_margins_refuse_a_gain_that_stays_above_one():
     print("measure a loop whose gain is still above 1 at the end of the sweep")
     frequency, gain = synthetic(lambda f: 1e9 / complex(1, f / 1e3))
-    with pytest.raises(loop.LoopError, match="stays above 1"):
-        loop.margins(frequency, gain)
+    with pytest.raises(shared.LoopError, match="stays above 1"):
+        shared.margins(frequency, gain)
 
 
 # Pick the worst point
 
 def point(name, phase_margin, gain_margin):
     result = loop.LoopPoint(name, name, SUPPLIES[name], 27)
-    result.loop = loop.Margins(1e5, phase_margin, 1e6 if gain_margin else None, gain_margin)
+    result.loop = shared.Margins(1e5, phase_margin, 1e6 if gain_margin else None, gain_margin)
     return result
 
 
@@ -440,7 +441,7 @@ def test_break_moves_only_the_gates_of_mn2_and_mn3(kit):
 ])
 def test_break_refuses_a_netlist_it_cannot_read(case, reason):
     print(f"break {case}")
-    with pytest.raises(loop.LoopError, match=re.escape(reason)):
+    with pytest.raises(shared.LoopError, match=re.escape(reason)):
         loop.break_loop((CASES / f"{case}.spice").read_text())
 
 

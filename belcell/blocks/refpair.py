@@ -2,9 +2,10 @@
 
 import math
 import tomllib
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 from pathlib import Path
 
+from belcell.blocks.devices import device, repeat, string
 from belcell.templates import render
 
 NAME = "refpair"
@@ -72,6 +73,11 @@ MAX_STEP_US = 2.0
 GUESS_VBG1 = 1.2
 GUESS_VBG2 = 0.75
 GUESS_PBIAS_DROP = 1.5
+
+# Starting guess of O1, near the gate voltage of MN2 at the core current. Without it ngspice falls
+# back to gmin stepping, which at ff and 75 degC strays far enough to overflow a resistor model,
+# and in a bench that steps other sources it can land on a dead point with VBG1 above VDD.
+GUESS_O1 = 0.95
 
 # Live window of a DC or settled point. ngspice can report a converged point far outside it
 # (VBG1 3.0 V at 125 mA), so both sides and the supply current are bounded.
@@ -156,15 +162,6 @@ class Sizing:
         }
 
 
-def device(name, nodes, model, **params):
-    return dict(name=name, nodes=" ".join(nodes), model=model,
-                params=" ".join(f"{key}={value:g}" for key, value in params.items()))
-
-
-def repeat(prefix, count, nodes, model, params=None):
-    return [device(f"{prefix}_{index}", nodes, model, **(params or {})) for index in range(count)]
-
-
 class RefPair:
     """PTAT core with a 1:8 PNP array, A1, cascoded PMOS mirrors, two legs and a start-up."""
 
@@ -186,9 +183,7 @@ class RefPair:
 
         def resistor(name, first, second):
             count, width, length = strings[name]
-            nodes = [first] + [f"{name}_{index}" for index in range(1, count)] + [second]
-            return [device(f"{name}_{index}", (nodes[index], nodes[index + 1], "VSS"),
-                           models[width], l=length) for index in range(count)]
+            return string(name, first, second, count, models[width], length)
 
         def branch(index, output):
             return (repeat(f"MP{index}", MIRROR_FINGERS, (f"S{index}", "pbias", "VDD", "VDD"),
@@ -274,3 +269,7 @@ def recover_deck(kit, netlist, corner="tt", vdd=None, temp=None, window_us=RECOV
 
 
 BENCHES = {"tcsweep": tcsweep_deck, "rampup": rampup_deck}
+
+
+def schematic(kit):
+    return RefPair().schematic(kit)

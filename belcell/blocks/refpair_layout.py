@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from belcell.geometry import Box, GeometryError, Layout, tap_ring
 from belcell.blocks import refpair
+from belcell.blocks.base import Block
 
 # Compensation capacitor
 MIM_SHEET_EDGE = 1250
@@ -257,3 +258,8 @@ def refpair_layout(kit, sizing=None, shift=None):
         cell.port(net, "met5", Box(0, track.y1, PORT_LENGTH, track.y2))
     cell.order_ports(refpair.PORTS)
     return cell
+
+
+# The reference pair is declared here, where its layout joins its schematic and benches
+BLOCK = Block(name=refpair.NAME, ports=refpair.PORTS, schematic=refpair.schematic,
+              layout=refpair_layout, benches=refpair.BENCHES)

@@ -11,6 +11,8 @@ from pathlib import Path
 from belcell import kit as kits
 from belcell import sim
 from belcell.blocks import refpair
+from belcell.blocks.loop import (PER_DECADE, START_HZ, STOP_HZ, TABLE, LoopError, Margins,
+                                 instances, move_gates, read_margins)
 from belcell.templates import render
 
 CELL = "refpair_loop"
@@ -23,38 +25,15 @@ POINTS = {"tt": ("tt", 3.3, 27), "ss": ("ss", 3.0, -25), "ff": ("ff", 3.6, 75)}
 MIN_PHASE_MARGIN = 60.0
 WORKERS = 2
 
-# AC sweep and its table
-START_HZ = 1.0
-STOP_HZ = 1e9
-PER_DECADE = 50
-TABLE = "loop.txt"
-COLUMNS = ("frequency", "loop_re", "loop_im", "probe_re", "probe_im")
-
 # Copies of the broken cell, one per injection and one for the inductor break
 COPIES = ("voltage", "current", "inductor")
 BREAK_HENRY = 1e9
 DRIVE_FARAD = 1.0
 
-# Starting guess of O1, near the gate voltage of MN2 at the core current. Without it ngspice falls
-# back to gmin stepping, which at ff and 75 degC strays far enough to overflow a resistor model.
-GUESS_O1 = 0.95
-
 # Hand estimate, read on the inductor copy
 HAND_POINT = "tt"
 HAND_COPY = "inductor"
 HAND_FREQUENCY_HZ = 1e4
-
-
-class LoopError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Margins:
-    unity_hz: float
-    phase_margin: float
-    crossover_hz: float = None
-    gain_margin_db: float = None
 
 
 @dataclass
@@ -78,67 +57,10 @@ class LoopPoint:
 
 # Break the loop
 
-def instances(lines):
-    """Instance lines as name -> (nodes, model), in netlist order."""
-    found = {}
-    for line in lines:
-        words = line.split()
-        if not words or words[0][0] not in "Xx":
-            continue
-        pins = [word for word in words[1:] if "=" not in word]
-        found[words[0]] = (pins[:-1], pins[-1] if pins else None)
-    return found
-
-
 def break_loop(text, cell=refpair.NAME):
     """The schematic with the gates of MN2 and MN3 moved from O1 to a port of their own."""
-    lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines)
-              if [word.lower() for word in line.split()[:2]] == [".subckt", cell.lower()]]
-    if len(starts) != 1:
-        raise LoopError(f"{len(starts)} '.subckt {cell}' lines, need exactly 1")
-    start = starts[0]
-    end = next((index for index in range(start + 1, len(lines))
-                if lines[index].lower().split()[:1] in ([".ends"], [".subckt"])), None)
-    if end is None or lines[end].lower().startswith(".subckt"):
-        raise LoopError(f"no .ends closes .subckt {cell}, or another .subckt opens inside it")
-    if any(word.upper() == BROKEN_GATE for line in lines for word in line.split()):
-        raise LoopError(f"the netlist already uses the name {BROKEN_GATE}")
-    header = lines[start].split()
-    if any(word.upper() == GATE for word in header):
-        raise LoopError(f"{GATE} is already a port of {cell}")
-
-    # Move each finger's gate
-    body = lines[start + 1:end]
-    moved = {prefix: 0 for prefix in GATE_DEVICES}
-    pattern = re.compile(rf"X({'|'.join(GATE_DEVICES)})_\d+", re.IGNORECASE)
-    for index, line in enumerate(body):
-        words = line.split()
-        match = pattern.fullmatch(words[0]) if words else None
-        if not match:
-            continue
-        if len([word for word in words if "=" not in word]) < 6:
-            raise LoopError(f"{words[0]} does not list drain, gate, source, body and model "
-                            f"on its first line")
-        if words[2].upper() != GATE:
-            raise LoopError(f"{words[0]} has its gate on {words[2]}, not {GATE}")
-        words[2] = BROKEN_GATE
-        body[index] = " ".join(words)
-        moved[match.group(1).upper()] += 1
-    missing = [prefix for prefix, count in moved.items() if count == 0]
-    if missing:
-        raise LoopError(f"no {' or '.join(missing)} fingers in {cell}")
-    elements = [line.split() for line in body if line.strip()[:1] not in ("", "*", ".", "+")]
-    if not any(GATE in (word.upper() for word in words[1:]) for words in elements):
-        raise LoopError(f"no device is left on {GATE} to drive the gates")
-
-    # Give the cell its new name and ports
-    ends = ".ends" if len(lines[end].split()) == 1 else f".ends {CELL}"
-    title = (f"* {CELL}: {cell} with the {' and '.join(GATE_DEVICES)} gates moved from "
-             f"{GATE} to {BROKEN_GATE}, written by belcell.blocks.refpair_loop")
-    return "\n".join([title, *lines[:start], " ".join([header[0], CELL, *header[2:], GATE,
-                                                        BROKEN_GATE]),
-                      *body, ends, *lines[end + 1:]]) + "\n"
+    return move_gates(text, cell, CELL, GATE, BROKEN_GATE, GATE_DEVICES,
+                      "belcell.blocks.refpair_loop")
 
 
 # Render the bench
@@ -190,10 +112,6 @@ def hand_vectors(text):
     return vectors, (node(top), node(emitter))
 
 
-def sweep_rows():
-    return round(PER_DECADE * math.log10(STOP_HZ / START_HZ)) + 1
-
-
 def loop_deck(kit, netlist, corner, vdd, temp, hand=False):
     """AC bench of the broken cell at one point."""
     vectors, stage_nodes = hand_vectors(Path(netlist).read_text()) if hand else ({}, ())
@@ -202,7 +120,7 @@ def loop_deck(kit, netlist, corner, vdd, temp, hand=False):
                   henry=f"{BREAK_HENRY:g}", farad=f"{DRIVE_FARAD:g}", per_decade=PER_DECADE,
                   start=f"{START_HZ:g}", stop=f"{STOP_HZ:g}", table=TABLE,
                   guess_vbg1=refpair.GUESS_VBG1, guess_vbg2=refpair.GUESS_VBG2,
-                  guess_pbias_drop=refpair.GUESS_PBIAS_DROP, guess_o1=GUESS_O1, hand=vectors,
+                  guess_pbias_drop=refpair.GUESS_PBIAS_DROP, guess_o1=refpair.GUESS_O1, hand=vectors,
                   stage_nodes=stage_nodes, hand_frequency=f"{HAND_FREQUENCY_HZ:g}")
 
 
@@ -227,97 +145,6 @@ def live_reasons(figures):
             reasons.append(f"{copy} copy: supply current {idd * 1e6:.1f} uA is not under "
                            f"{refpair.LIVE_IDD_A * 1e6:g} uA")
     return reasons
-
-
-# Read the loop gain
-
-def read_table(path):
-    """Frequencies and the two loop gains of the bench's table."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LoopError(f"cannot read the loop table: {error}") from None
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines or lines[0].split() != list(COLUMNS):
-        raise LoopError(f"{path}: the header is not '{' '.join(COLUMNS)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(COLUMNS):
-            raise LoopError(f"{path} line {number}: {len(words)} columns, need {len(COLUMNS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise LoopError(f"{path} line {number}: not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise LoopError(f"{path} line {number}: not finite: {line.strip()!r}")
-        rows.append(values)
-    if len(rows) != sweep_rows():
-        raise LoopError(f"{path}: {len(rows)} rows, the sweep gives {sweep_rows()}")
-    frequency = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
-        raise LoopError(f"{path}: the frequencies do not rise")
-    if not (math.isclose(frequency[0], START_HZ, rel_tol=1e-6)
-            and math.isclose(frequency[-1], STOP_HZ, rel_tol=1e-6)):
-        raise LoopError(f"{path}: the sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz, "
-                        f"not {START_HZ:g} to {STOP_HZ:g} Hz")
-    loop = [complex(row[1], row[2]) for row in rows]
-    probe = [complex(row[3], row[4]) for row in rows]
-    return frequency, loop, probe
-
-
-def unwrapped_phase(gain):
-    phases = []
-    for value in gain:
-        phase = math.degrees(math.atan2(value.imag, value.real))
-        if phases:
-            phase += 360 * round((phases[-1] - phase) / 360)
-        phases.append(phase)
-    return phases
-
-
-def crossing(frequency, trace, index, level):
-    """Frequency and share of the step where trace passes level between index and index + 1."""
-    share = (level - trace[index]) / (trace[index + 1] - trace[index])
-    low, high = math.log10(frequency[index]), math.log10(frequency[index + 1])
-    return 10 ** (low + share * (high - low)), share
-
-
-def margins(frequency, gain):
-    """Unity-gain frequency, phase margin, phase crossover and gain margin of a loop gain."""
-    if any(value == 0 for value in gain):
-        raise LoopError("the loop gain is zero somewhere in the sweep")
-    level = [20 * math.log10(abs(value)) for value in gain]
-    phase = unwrapped_phase(gain)
-    count = len(frequency)
-    if abs(phase[0]) >= 90:
-        raise LoopError(f"the loop phase is {phase[0]:.1f} deg at {frequency[0]:g} Hz, "
-                        f"so the loop is not negative feedback there")
-    if level[0] <= 0:
-        raise LoopError(f"the loop gain is {level[0]:.2f} dB at {frequency[0]:g} Hz "
-                        f"and never crosses 1")
-    falls = [index for index in range(count - 1) if level[index] > 0 >= level[index + 1]]
-    if not falls:
-        raise LoopError(f"the loop gain stays above 1 up to {frequency[-1]:g} Hz")
-    rises = [index for index in range(falls[0], count - 1) if level[index] <= 0 < level[index + 1]]
-    if rises:
-        raise LoopError(f"the loop gain rises through 1 again near {frequency[rises[0]]:.4g} Hz, "
-                        f"so there is no single phase margin")
-
-    # Read the phase at the gain crossing
-    index = falls[0]
-    unity, share = crossing(frequency, level, index, 0.0)
-    phase_margin = 180 + phase[index] + share * (phase[index + 1] - phase[index])
-
-    # Read the gain where the phase first reaches -180 deg
-    turns = [index for index in range(count - 1) if phase[index] > -180 >= phase[index + 1]]
-    if not turns:
-        return Margins(unity, phase_margin)
-    index = turns[0]
-    crossover, share = crossing(frequency, phase, index, -180.0)
-    gain_margin = -(level[index] + share * (level[index + 1] - level[index]))
-    return Margins(unity, phase_margin, crossover, gain_margin)
 
 
 # Estimate the unity-gain frequency by hand
@@ -370,15 +197,10 @@ def measure_point(kit, netlist, folder, name, corner, vdd, temp, hand=False):
         return point
 
     try:
-        frequency, loop, probe = read_table(result.run_dir / TABLE)
-        point.loop = margins(frequency, loop)
+        point.loop, point.probe, point.probe_reason = read_margins(result.run_dir)
     except LoopError as error:
         point.refusal = str(error)
         return point
-    try:
-        point.probe = margins(frequency, probe)
-    except LoopError as error:
-        point.probe_reason = str(error)
     if hand:
         point.hand = hand_estimate(result.figures, point.loop.unity_hz)
     return point

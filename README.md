@@ -27,7 +27,9 @@ make test     # unit tests, the layout check, every signoff configuration and th
 python3 -m belcell.build pnp_cc8_m
 ```
 
-writes build/tcl/pnp_cc8_m.tcl (the Magic script), build/mag/pnp_cc8_m.mag, build/gds/pnp_cc8_m.gds and build/spice/pnp_cc8_m.spice (the schematic, written apart from the layout). `python3 -m belcell.build` with no name builds every cell and the signoff benches. Each cell is declared once, with its parameters and bench currents, in the SIZES list of its primitive's module, and the build, the characterisation and the benches read that list.
+writes build/tcl/pnp_cc8_m.tcl (the Magic script), build/mag/pnp_cc8_m.mag, build/gds/pnp_cc8_m.gds and build/spice/pnp_cc8_m.spice (the schematic, written apart from the layout). `python3 -m belcell.build` with no name builds every cell, every block and the signoff benches. Each cell is declared once, with its parameters and bench currents, in the SIZES list of its primitive's module, and the build, the characterisation and the benches read that list.
+
+Blocks are declared the same way: each block module holds a `BLOCK` (belcell/blocks/base.py) with its name, ports, schematic, layout (None while it is a schematic only) and benches, and belcell/blocks/__init__.py lists the modules. `python3 -m belcell.build refpair` builds one block. The benches of each block go to build/benches/NAME/, and the primitives' to build/benches/primitives/. The converter's parts live in belcell/blocks/vfc/, and the netlist helpers that every block shares (a device line, repeated fingers, chains of series gates, resistor strings) in belcell/blocks/devices.py. The loop-gain reading that both amplifier benches use (breaking the loop at a gate, reading margins from the sweep) is belcell/blocks/loop.py.
 
 ## Using a primitive from Python
 
@@ -118,6 +120,17 @@ A point is live when VBG1 lies from 1.1 to 1.35 V, VBG2 from 0.55 to 0.9 V and t
 | `make vbg1-sweep` | the tcsweep bench on the extracted netlist of `signoff extract` with the kit's ngspice model set, where res_xhigh_po drifts, at every corner of the locked limits; fails when VBG1 is over the vbg1_flat limit or a corner gives no figure |
 | `make loop` | A1's loop gain by double injection at the gates of MN2 and MN3, at tt 27 °C, ss -25 °C and ff 75 °C; fails under 60° of phase margin |
 | `make study-check` | the VBG2 solver against the committed sizing |
+
+## Converter input stage
+
+The input stage (cell vfc_input, belcell/blocks/vfc/input_stage.py) is the first part of the converter, a schematic only so far. It turns VIN into the two timing currents: Rtop and Rbot (R = 370 kΩ, one parameter), A2 with the replica Rvi and a cascoded pass device, and a charge source and a discharge sink that are steered into vcap or into a dump node and never switched off. Its ports are VDD, VSS, VIN, pbias (from the reference pair), CHG and DIS (steering), vcap and vmid. doc/vfc_input.rst gives its sizes, the estimated area and every figure per corner and temperature.
+
+| Command | What it holds |
+|---|---|
+| `make a2-loop` | A2's loop gain by double injection at the pair's gate, VIN 0.2 and 2.0 V, at tt 27 °C, ss -25 °C and ff 75 °C; fails under 60° of phase margin or when the unity-gain frequency is outside ±30 % of the hand estimate |
+| `make copy` | the charge and discharge currents against VIN/R at VIN 0.2, 1.0 and 2.0 V with vcap at 0.68 and 1.22 V, the supply current, and the headroom of both currents at 2.0 V, at the same three points; fails on a dead DC point or a negative headroom margin |
+| `make copy-spread` | 30 mismatch samples at tt, 27 °C, VIN = 0.2 V; fails when the sigma of the mean copy error is over 0.8 % or A2's offset sigma over 0.67 mV |
+| `make input-full` | both benches at all nine corner and temperature points, outside CI |
 
 `make crossings` runs the rampup bench on the extracted netlist at the crossings of the ranges (ss at -25 °C and 3.0 V, ff at 75 °C and 3.0 V, and ss with low passives and ff with high passives at both ends of the temperature range). It is outside CI, and doc/refpair.rst gives its figures.
 
