@@ -75,9 +75,9 @@ def build_block(block, out, kit):
     (out / "spice").mkdir(parents=True, exist_ok=True)
     netlist = out / "spice" / f"{name}.spice"
     netlist.write_text(block.schematic(kit))
-    folder = bench_folder(out, name)
-    folder.mkdir(parents=True, exist_ok=True)
     for bench, deck in block.benches.items():
+        folder = bench_folder(out, name)
+        folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{bench}.sp").write_text(deck(kit, netlist))
 
 
