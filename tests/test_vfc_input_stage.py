@@ -122,3 +122,14 @@ def test_stack_chains_each_finger_from_drain_to_source():
 def test_stack_refuses_a_bad_count(fingers, series):
     with pytest.raises(ValueError):
         devices.stack("M", fingers, series, ("d", "g", "s", "b"), "model", {})
+
+
+def test_a1_and_a2_share_one_amplifier():
+    from belcell.blocks import refpair
+    from belcell.blocks.amplifier import Amplifier
+    assert isinstance(refpair.A1, Amplifier) and isinstance(input_stage.A2, Amplifier)
+    pair = input_stage.A2.pair_devices("p", "T", "vmid", "A", "D2", "O2")
+    assert [unit["nodes"] for unit in pair[:2]] == ["D2 vmid MA_0_1 T", "MA_0_1 vmid T T"]
+    stage = refpair.A1.stage_devices("n", "D1", "O1", "pbias")
+    assert stage[-1]["name"] == "MN2_7" and stage[-1]["nodes"] == "pbias O1 VSS VSS"
+    assert stage[0]["nodes"] == "D1 D1 VSS VSS"

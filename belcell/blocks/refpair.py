@@ -5,6 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from belcell.blocks.amplifier import Amplifier, Part
 from belcell.blocks.devices import device, repeat, string
 from belcell.templates import render
 
@@ -31,6 +32,9 @@ PAIR_FINGERS = 8
 LOAD = dict(w=2, l=16)
 LOAD_FINGERS = 4
 COMPENSATION = dict(w=60, l=60)
+
+A1 = Amplifier(pair=Part(PAIR, PAIR_FINGERS), load=Part(LOAD, LOAD_FINGERS),
+               stage=Part(LOAD, 2 * LOAD_FINGERS))
 
 # Cascode bias diode
 CASCODE_DIODE = dict(w=1, l=16)
@@ -204,12 +208,9 @@ class RefPair:
              + resistor("Rc1", "Y", "VBG2") + resistor("Rc2", "VBG2", "VSS")),
             ("A1 tail", repeat("MT", MIRROR_FINGERS, ("T", "pbias", "VDD", "VDD"), pfet, MIRROR)),
             ("A1 input pair in its own n-well on the tail",
-             repeat("MA", PAIR_FINGERS, ("D1", "E1", "T", "T"), pfet, PAIR)
-             + repeat("MB", PAIR_FINGERS, ("O1", "N2", "T", "T"), pfet, PAIR)),
+             A1.pair_devices(pfet, "T", "E1", "N2", "D1", "O1")),
             ("A1 load and second stage",
-             repeat("ML1", LOAD_FINGERS, ("D1", "D1", "VSS", "VSS"), nfet, LOAD)
-             + repeat("ML2", LOAD_FINGERS, ("O1", "D1", "VSS", "VSS"), nfet, LOAD)
-             + repeat("MN2", 2 * LOAD_FINGERS, ("pbias", "O1", "VSS", "VSS"), nfet, LOAD)
+             A1.stage_devices(nfet, "D1", "O1", "pbias")
              + [device("CC", ("O1", "VSS"), kit.devices["mim"], **COMPENSATION)]),
             ("Cascode bias",
              repeat("MN3", 2 * LOAD_FINGERS, ("pcas", "O1", "VSS", "VSS"), nfet, LOAD)

@@ -2,6 +2,7 @@
 
 import math
 
+from belcell.blocks.amplifier import Amplifier, Part
 from belcell.blocks.base import Block
 from belcell.blocks.devices import device, repeat, stack, string
 from belcell.templates import render
@@ -33,6 +34,10 @@ STAGE = dict(w=4, l=20)
 STAGE_FINGERS = 12
 STAGE_OHMS = 100e3
 NARROW_WIDTH = 0.69
+
+A2 = Amplifier(pair=Part(PAIR, PAIR_FINGERS, PAIR_SERIES),
+               load=Part(LOAD, LOAD_FINGERS, LOAD_SERIES),
+               stage=Part(STAGE, STAGE_FINGERS))
 
 # Compensation on the first stage's output
 COMPENSATION = dict(w=68, l=68)
@@ -109,12 +114,9 @@ class InputStage:
              string("Rvi", "A", "VSS", HALF_UNITS, resistor, length)),
             ("A2 tail", [device("MT", ("T", "pbias", "VDD", "VDD"), pfet, **TAIL)]),
             ("A2 input pair in its own n-well on the tail",
-             stack("MA", PAIR_FINGERS, PAIR_SERIES, ("D2", "vmid", "T", "T"), pfet, PAIR)
-             + stack("MB", PAIR_FINGERS, PAIR_SERIES, ("O2", "A", "T", "T"), pfet, PAIR)),
+             A2.pair_devices(pfet, "T", "vmid", "A", "D2", "O2")),
             ("A2 load, second stage and compensation",
-             stack("ML1", LOAD_FINGERS, LOAD_SERIES, ("D2", "D2", "VSS", "VSS"), nfet, LOAD)
-             + stack("ML2", LOAD_FINGERS, LOAD_SERIES, ("O2", "D2", "VSS", "VSS"), nfet, LOAD)
-             + repeat("MN2", STAGE_FINGERS, ("G", "O2", "S2", "VSS"), nfet, STAGE)
+             A2.stage_devices(nfet, "D2", "O2", "G", "S2")
              + string("R2", "S2", "VSS", 1, kit.devices["res_xhigh_0p69"],
                       round(kit.xhigh.length(NARROW_WIDTH, STAGE_OHMS), 2))
              + [device("MCL", ("S2", "VDD", "VDD", "VDD"), pfet, **CLAMP)]

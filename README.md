@@ -29,7 +29,7 @@ python3 -m belcell.build pnp_cc8_m
 
 writes build/tcl/pnp_cc8_m.tcl (the Magic script), build/mag/pnp_cc8_m.mag, build/gds/pnp_cc8_m.gds and build/spice/pnp_cc8_m.spice (the schematic, written apart from the layout). `python3 -m belcell.build` with no name builds every cell, every block and the signoff benches. Each cell is declared once, with its parameters and bench currents, in the SIZES list of its primitive's module, and the build, the characterisation and the benches read that list.
 
-Blocks are declared the same way: each block module holds a `BLOCK` (belcell/blocks/base.py) with its name, ports, schematic, layout (None while it is a schematic only) and benches, and belcell/blocks/__init__.py lists the modules. `python3 -m belcell.build refpair` builds one block. The benches of each block go to build/benches/NAME/, and the primitives' to build/benches/primitives/. The converter's parts live in belcell/blocks/vfc/, and the netlist helpers that every block shares (a device line, repeated fingers, chains of series gates, resistor strings) in belcell/blocks/devices.py. The loop-gain reading that both amplifier benches use (breaking the loop at a gate, reading margins from the sweep) is belcell/blocks/loop.py.
+Blocks are declared the same way: each block module holds a `BLOCK` (belcell/blocks/base.py) with its name, ports, schematic, layout (None while it is a schematic only) and benches, and belcell/blocks/__init__.py lists the modules. `python3 -m belcell.build refpair` builds one block. The benches of each block go to build/benches/NAME/, and the primitives' to build/benches/primitives/. The converter's parts live in belcell/blocks/vfc/, and the netlist helpers that every block shares (a device line, repeated fingers, chains of series gates, resistor strings) in belcell/blocks/devices.py. A1 of the reference pair and A2 of the converter have one form, written once in belcell/blocks/amplifier.py. The loop-gain reading that both amplifier benches use (breaking the loop at a gate, reading margins from the sweep) is belcell/blocks/loop.py.
 
 ## Using a primitive from Python
 
