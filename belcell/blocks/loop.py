@@ -5,6 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from belcell import sim
+
 # AC sweep and its table
 START_HZ = 1.0
 STOP_HZ = 1e9
@@ -188,12 +190,46 @@ def margins(frequency, gain):
     return Margins(unity, phase_margin, crossover, gain_margin)
 
 
-def read_margins(run_dir):
-    """Margins of the double injection and of the probe in a run's table, and why the probe gives
-    none when it doesn't. A table or double injection without margins raises LoopError."""
-    frequency, loop, probe = read_table(Path(run_dir) / TABLE)
-    found = margins(frequency, loop)
+@dataclass
+class LoopRun:
+    """One run of a loop bench: its figures and margins, or the reason it gives none."""
+
+    figures: dict = None
+    cpu_s: float = None
+    loop: Margins = None
+    probe: Margins = None
+    probe_reason: str = None
+    refusal: str = None
+
+
+def run_loop(deck, folder, required, live_reasons, dead):
+    """Run a loop bench, refuse a DC point that live_reasons finds dead, and read both margins.
+
+    The probe's margins are optional: when it gives none, probe_reason says why.
+    """
+    found = LoopRun()
     try:
-        return found, margins(frequency, probe), None
+        result = sim.run(deck, folder, required=required)
+    except sim.SimError as error:
+        found.refusal = str(error).splitlines()[0]
+        return found
+    found.figures, found.cpu_s = result.figures, result.cpu_s
+
+    # Refuse a DC point that is not live
+    reasons = live_reasons(result.figures)
+    if reasons:
+        found.refusal = f"{dead}: " + "; ".join(reasons)
+        return found
+
+    # Read the margins
+    try:
+        frequency, loop, probe = read_table(Path(result.run_dir) / TABLE)
+        found.loop = margins(frequency, loop)
     except LoopError as error:
-        return found, None, str(error)
+        found.refusal = str(error)
+        return found
+    try:
+        found.probe = margins(frequency, probe)
+    except LoopError as error:
+        found.probe_reason = str(error)
+    return found

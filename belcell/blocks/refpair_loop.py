@@ -9,10 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from belcell import kit as kits
-from belcell import sim
 from belcell.blocks import refpair
 from belcell.blocks.loop import (PER_DECADE, START_HZ, STOP_HZ, TABLE, LoopError, Margins,
-                                 instances, move_gates, read_margins)
+                                 instances, move_gates, run_loop)
 from belcell.templates import render
 
 CELL = "refpair_loop"
@@ -184,25 +183,14 @@ def measure_point(kit, netlist, folder, name, corner, vdd, temp, hand=False):
         required = dc_figures()
         if hand:
             required += [*hand_vectors(Path(netlist).read_text())[0], "stage_gain"]
-        result = sim.run(deck, folder, required=required)
-    except (LoopError, sim.SimError) as error:
+    except LoopError as error:
         point.refusal = str(error).splitlines()[0]
         return point
-    point.cpu_s = result.cpu_s
-
-    # Refuse a DC point that is not the live core
-    reasons = live_reasons(result.figures)
-    if reasons:
-        point.refusal = "the DC point is not the live core: " + "; ".join(reasons)
-        return point
-
-    try:
-        point.loop, point.probe, point.probe_reason = read_margins(result.run_dir)
-    except LoopError as error:
-        point.refusal = str(error)
-        return point
-    if hand:
-        point.hand = hand_estimate(result.figures, point.loop.unity_hz)
+    found = run_loop(deck, folder, required, live_reasons, "the DC point is not the live core")
+    point.cpu_s, point.refusal = found.cpu_s, found.refusal
+    point.loop, point.probe, point.probe_reason = found.loop, found.probe, found.probe_reason
+    if hand and point.refusal is None:
+        point.hand = hand_estimate(found.figures, point.loop.unity_hz)
     return point
 
 

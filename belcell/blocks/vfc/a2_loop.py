@@ -11,10 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from belcell import kit as kits
-from belcell import sim
 from belcell.blocks import refpair
 from belcell.blocks.loop import (PER_DECADE, START_HZ, STOP_HZ, TABLE, LoopError, Margins,
-                                 instances, move_gates, read_margins)
+                                 instances, move_gates, run_loop)
 from belcell.blocks.vfc import input_stage
 from belcell.templates import render
 
@@ -267,23 +266,15 @@ def measure(kit, refpair_netlist, netlist, folder, point, hand=False):
     try:
         deck = loop_deck(kit, refpair_netlist, netlist, point, hand=hand)
         required = dc_figures() + (list(hand_vectors(Path(netlist).read_text())) if hand else [])
-        run = sim.run(deck, folder, required=required)
-    except (LoopError, sim.SimError) as error:
+    except LoopError as error:
         result.refusal = str(error).splitlines()[0]
         return result
-    result.cpu_s = run.cpu_s
-    reasons = live_reasons(run.figures)
-    if reasons:
-        result.refusal = "the DC point is not live: " + "; ".join(reasons)
-        return result
-    try:
-        result.loop, result.probe, result.probe_reason = read_margins(run.run_dir)
-    except LoopError as error:
-        result.refusal = str(error)
-        return result
-    if hand:
+    found = run_loop(deck, folder, required, live_reasons, "the DC point is not live")
+    result.cpu_s, result.refusal = found.cpu_s, found.refusal
+    result.loop, result.probe, result.probe_reason = found.loop, found.probe, found.probe_reason
+    if hand and result.refusal is None:
         try:
-            result.hand = hand_estimate(run.figures, result.loop.unity_hz)
+            result.hand = hand_estimate(found.figures, result.loop.unity_hz)
         except (LoopError, KeyError, ZeroDivisionError) as error:
             result.refusal = f"the hand estimate failed: {error}"
     return result
