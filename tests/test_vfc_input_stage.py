@@ -127,9 +127,10 @@ def test_stack_refuses_a_bad_count(fingers, series):
 def test_a1_and_a2_share_one_amplifier():
     from belcell.blocks import refpair
     from belcell.blocks.amplifier import Amplifier
-    assert isinstance(refpair.A1, Amplifier) and isinstance(input_stage.A2, Amplifier)
-    pair = input_stage.A2.pair_devices("p", "T", "vmid", "A", "D2", "O2")
+    assert isinstance(refpair.amplifier(), Amplifier)
+    assert isinstance(input_stage.amplifier(), Amplifier)
+    pair = input_stage.amplifier().pair_devices("p", "T", "vmid", "A", "D2", "O2")
     assert [unit["nodes"] for unit in pair[:2]] == ["D2 vmid MA_0_1 T", "MA_0_1 vmid T T"]
-    stage = refpair.A1.stage_devices("n", "D1", "O1", "pbias")
+    stage = refpair.amplifier().stage_devices("n", "D1", "O1", "pbias")
     assert stage[-1]["name"] == "MN2_7" and stage[-1]["nodes"] == "pbias O1 VSS VSS"
     assert stage[0]["nodes"] == "D1 D1 VSS VSS"

@@ -33,9 +33,6 @@ LOAD = dict(w=2, l=16)
 LOAD_FINGERS = 4
 COMPENSATION = dict(w=60, l=60)
 
-A1 = Amplifier(pair=Part(PAIR, PAIR_FINGERS), load=Part(LOAD, LOAD_FINGERS),
-               stage=Part(LOAD, 2 * LOAD_FINGERS))
-
 # Cascode bias diode
 CASCODE_DIODE = dict(w=1, l=16)
 
@@ -166,6 +163,12 @@ class Sizing:
         }
 
 
+def amplifier():
+    """A1, from the sizes above as they stand when the schematic is written."""
+    return Amplifier(pair=Part(PAIR, PAIR_FINGERS), load=Part(LOAD, LOAD_FINGERS),
+                     stage=Part(LOAD, 2 * LOAD_FINGERS))
+
+
 class RefPair:
     """PTAT core with a 1:8 PNP array, A1, cascoded PMOS mirrors, two legs and a start-up."""
 
@@ -208,9 +211,9 @@ class RefPair:
              + resistor("Rc1", "Y", "VBG2") + resistor("Rc2", "VBG2", "VSS")),
             ("A1 tail", repeat("MT", MIRROR_FINGERS, ("T", "pbias", "VDD", "VDD"), pfet, MIRROR)),
             ("A1 input pair in its own n-well on the tail",
-             A1.pair_devices(pfet, "T", "E1", "N2", "D1", "O1")),
+             amplifier().pair_devices(pfet, "T", "E1", "N2", "D1", "O1")),
             ("A1 load and second stage",
-             A1.stage_devices(nfet, "D1", "O1", "pbias")
+             amplifier().stage_devices(nfet, "D1", "O1", "pbias")
              + [device("CC", ("O1", "VSS"), kit.devices["mim"], **COMPENSATION)]),
             ("Cascode bias",
              repeat("MN3", 2 * LOAD_FINGERS, ("pcas", "O1", "VSS", "VSS"), nfet, LOAD)

@@ -35,10 +35,6 @@ STAGE_FINGERS = 12
 STAGE_OHMS = 100e3
 NARROW_WIDTH = 0.69
 
-A2 = Amplifier(pair=Part(PAIR, PAIR_FINGERS, PAIR_SERIES),
-               load=Part(LOAD, LOAD_FINGERS, LOAD_SERIES),
-               stage=Part(STAGE, STAGE_FINGERS))
-
 # Compensation on the first stage's output
 COMPENSATION = dict(w=68, l=68)
 
@@ -80,6 +76,12 @@ def check_ohms(value):
     return float(value)
 
 
+def amplifier():
+    """A2, from the sizes above as they stand when the schematic is written."""
+    return Amplifier(pair=Part(PAIR, PAIR_FINGERS, PAIR_SERIES),
+                     load=Part(LOAD, LOAD_FINGERS, LOAD_SERIES), stage=Part(STAGE, STAGE_FINGERS))
+
+
 class InputStage:
     """Input resistor, A2 with the replica Rvi and pass device, and the steered timing currents."""
 
@@ -114,9 +116,9 @@ class InputStage:
              string("Rvi", "A", "VSS", HALF_UNITS, resistor, length)),
             ("A2 tail", [device("MT", ("T", "pbias", "VDD", "VDD"), pfet, **TAIL)]),
             ("A2 input pair in its own n-well on the tail",
-             A2.pair_devices(pfet, "T", "vmid", "A", "D2", "O2")),
+             amplifier().pair_devices(pfet, "T", "vmid", "A", "D2", "O2")),
             ("A2 load, second stage and compensation",
-             A2.stage_devices(nfet, "D2", "O2", "G", "S2")
+             amplifier().stage_devices(nfet, "D2", "O2", "G", "S2")
              + string("R2", "S2", "VSS", 1, kit.devices["res_xhigh_0p69"],
                       round(kit.xhigh.length(NARROW_WIDTH, STAGE_OHMS), 2))
              + [device("MCL", ("S2", "VDD", "VDD", "VDD"), pfet, **CLAMP)]
