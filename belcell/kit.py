@@ -308,6 +308,11 @@ SKY130_XHIGH = ResistorLaw(sheet=2000.0, length_offset=0.0592, width_offset=0.05
 # Folders of the kit's two model sets under libs.tech
 MODEL_SETS = {"combined": "combined", "ngspice": "ngspice"}
 
+# Passive corners of the combined set: parameter file and table name of the resistors and the
+# capacitors
+PASSIVE_CORNERS = {"low": ("low", "res_low", "cap_low"), "high": ("high", "res_high", "cap_high"),
+                   "nom": ("nom", "res_typical", "cap_typical")}
+
 
 @dataclass(frozen=True)
 class Kit:
@@ -342,6 +347,31 @@ class Kit:
         if name not in MODEL_SETS:
             raise KitError(f"unknown model set {name!r}; known: {', '.join(MODEL_SETS)}")
         return self.root / "libs.tech" / MODEL_SETS[name] / "sky130.lib.spice"
+
+    def one_section(self, section, title, fet, passives="nom", mismatch=False):
+        """A model library of one section of the combined set, with the given transistor and
+        passive corners, and device mismatch on or off (process variation always off)."""
+        root = Path(self.model_set("combined")).parent
+        parameters, resistors, capacitors = PASSIVE_CORNERS[passives]
+        rescap = f"{resistors}__{capacitors}"
+        files = [f"continuous/parameters_fet_{fet}.spice",
+                 f"continuous/parameters_res_{parameters}.spice",
+                 f"continuous/parameters_cap_{parameters}.spice",
+                 "continuous/models_global.spice", "continuous/models_fet.spice",
+                 "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+                 "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+                 f"corners/{fet}.spice", f"corners/{fet}/specialized_cells.spice",
+                 f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+        missing = [name for name in files if not (root / name).is_file()]
+        if missing:
+            raise FileNotFoundError(f"{section}: the kit has no {', '.join(missing)} under {root}")
+        switches = [f"MC_MM_SWITCH={int(bool(mismatch))}", "MC_PR_SWITCH=0", "corner_factor=1",
+                    "process_mc_factor=1", "mismatch_factor=1"]
+        lines = [f"* {title}", f".lib {section}"]
+        lines += [f".param {switch}" for switch in switches]
+        lines += [f".include {root / name}" for name in files]
+        lines.append(f".endl {section}")
+        return "\n".join(lines) + "\n"
 
     def check(self):
         if not self.magicrc.is_file():

@@ -190,9 +190,10 @@ def margins(frequency, gain):
     return Margins(unity, phase_margin, crossover, gain_margin)
 
 
-@dataclass
+@dataclass(kw_only=True)
 class LoopRun:
-    """One run of a loop bench: its figures and margins, or the reason it gives none."""
+    """One run of a loop bench: its figures and margins, or the reason it gives none. Each bench
+    extends it with the point it ran at."""
 
     figures: dict = None
     cpu_s: float = None
@@ -200,14 +201,15 @@ class LoopRun:
     probe: Margins = None
     probe_reason: str = None
     refusal: str = None
+    hand: dict = None
 
 
-def run_loop(deck, folder, required, live_reasons, dead):
-    """Run a loop bench, refuse a DC point that live_reasons finds dead, and read both margins.
+def run_loop(found, deck, folder, required, live_reasons, dead):
+    """Run a loop bench into the record found, refuse a DC point that live_reasons finds dead,
+    and read both margins.
 
     The probe's margins are optional: when it gives none, probe_reason says why.
     """
-    found = LoopRun()
     try:
         result = sim.run(deck, folder, required=required)
     except sim.SimError as error:

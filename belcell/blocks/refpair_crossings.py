@@ -16,11 +16,6 @@ FIGURES = ("final1", "final2", "idd_ua", "settle_slow_us", "settle_fast_us", "re
 SETTLE_MAX_US = 100.0
 READY_MAX_V = 2.7
 
-# Passive parameter and table names of the kit's combined set
-RES = {"low": ("low", "res_low"), "high": ("high", "res_high"), "nom": ("nom", "res_typical")}
-CAP = {"low": ("low", "cap_low"), "high": ("high", "cap_high"), "nom": ("nom", "cap_typical")}
-
-
 @dataclass(frozen=True)
 class Crossing:
     name: str
@@ -44,31 +39,8 @@ CROSSINGS = (
 
 def library(kit, crossing):
     """A one-section model library of the combined set with the crossing's FET and passive corners."""
-    root = Path(kit.model_set("combined")).parent
-    res_parameters, res_table = RES[crossing.passives]
-    cap_parameters, cap_table = CAP[crossing.passives]
-    rescap = f"{res_table}__{cap_table}"
-    if crossing.passives == "nom":
-        rescap = "res_typical__cap_typical"
-    files = [f"continuous/parameters_fet_{crossing.fet}.spice",
-             f"continuous/parameters_res_{res_parameters}.spice",
-             f"continuous/parameters_cap_{cap_parameters}.spice",
-             "continuous/models_global.spice", "continuous/models_fet.spice",
-             "continuous/models_bjt.spice", "continuous/models_diodes.spice",
-             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
-             f"corners/{crossing.fet}.spice", f"corners/{crossing.fet}/specialized_cells.spice",
-             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    missing = [name for name in files if not (root / name).is_file()]
-    if missing:
-        raise FileNotFoundError(f"{crossing.name}: the kit has no {', '.join(missing)} under {root}")
-    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
-                "mismatch_factor=1"]
-    lines = [f"* {crossing.name}: {crossing.fet} transistors with {crossing.passives} passives",
-             f".lib {SECTION}"]
-    lines += [f".param {switch}" for switch in switches]
-    lines += [f".include {root / name}" for name in files]
-    lines.append(f".endl {SECTION}")
-    return "\n".join(lines) + "\n"
+    return kit.one_section(SECTION, f"{crossing.name}: {crossing.fet} transistors with "
+                                    f"{crossing.passives} passives", crossing.fet, crossing.passives)
 
 
 def verdict(figures):

@@ -11,7 +11,7 @@ from pathlib import Path
 from belcell import kit as kits
 from belcell.blocks import refpair
 from belcell.blocks.loop import (PER_DECADE, START_HZ, STOP_HZ, TABLE, LoopError, Margins,
-                                 instances, move_gates, run_loop)
+                                 LoopRun, instances, move_gates, run_loop)
 from belcell.templates import render
 
 CELL = "refpair_loop"
@@ -36,17 +36,11 @@ HAND_FREQUENCY_HZ = 1e4
 
 
 @dataclass
-class LoopPoint:
+class LoopPoint(LoopRun):
     name: str
     corner: str
     vdd: float
     temp: float
-    cpu_s: float = None
-    loop: Margins = None
-    probe: Margins = None
-    probe_reason: str = None
-    refusal: str = None
-    hand: dict = None
     run_dir: Path = None
 
     @property
@@ -186,11 +180,9 @@ def measure_point(kit, netlist, folder, name, corner, vdd, temp, hand=False):
     except LoopError as error:
         point.refusal = str(error).splitlines()[0]
         return point
-    found = run_loop(deck, folder, required, live_reasons, "the DC point is not the live core")
-    point.cpu_s, point.refusal = found.cpu_s, found.refusal
-    point.loop, point.probe, point.probe_reason = found.loop, found.probe, found.probe_reason
+    run_loop(point, deck, folder, required, live_reasons, "the DC point is not the live core")
     if hand and point.refusal is None:
-        point.hand = hand_estimate(found.figures, point.loop.unity_hz)
+        point.hand = hand_estimate(point.figures, point.loop.unity_hz)
     return point
 
 

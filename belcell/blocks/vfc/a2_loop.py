@@ -13,7 +13,7 @@ import numpy as np
 from belcell import kit as kits
 from belcell.blocks import refpair
 from belcell.blocks.loop import (PER_DECADE, START_HZ, STOP_HZ, TABLE, LoopError, Margins,
-                                 instances, move_gates, run_loop)
+                                 LoopRun, instances, move_gates, run_loop)
 from belcell.blocks.vfc import input_stage
 from belcell.templates import render
 
@@ -66,14 +66,8 @@ class Point:
 
 
 @dataclass
-class Result:
+class Result(LoopRun):
     point: Point
-    cpu_s: float = None
-    loop: Margins = None
-    probe: Margins = None
-    probe_reason: str = None
-    refusal: str = None
-    hand: dict = None
 
     @property
     def passed(self):
@@ -269,12 +263,10 @@ def measure(kit, refpair_netlist, netlist, folder, point, hand=False):
     except LoopError as error:
         result.refusal = str(error).splitlines()[0]
         return result
-    found = run_loop(deck, folder, required, live_reasons, "the DC point is not live")
-    result.cpu_s, result.refusal = found.cpu_s, found.refusal
-    result.loop, result.probe, result.probe_reason = found.loop, found.probe, found.probe_reason
+    run_loop(result, deck, folder, required, live_reasons, "the DC point is not live")
     if hand and result.refusal is None:
         try:
-            result.hand = hand_estimate(found.figures, result.loop.unity_hz)
+            result.hand = hand_estimate(result.figures, result.loop.unity_hz)
         except (LoopError, KeyError, ZeroDivisionError) as error:
             result.refusal = f"the hand estimate failed: {error}"
     return result

@@ -59,16 +59,6 @@ SAMPLES = 30
 MAX_SIGMA_EM = 0.8
 MAX_SIGMA_OS_MV = 0.67
 SECTION = "mismatch"
-MISMATCH_FILES = (
-    "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
-    "continuous/models_fet.spice", "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice", "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice", "corners/tt.spice",
-    "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice")
-MISMATCH_SWITCHES = ("MC_MM_SWITCH=1", "MC_PR_SWITCH=0", "corner_factor=1",
-                     "process_mc_factor=1", "mismatch_factor=1")
 
 # Transient check of the charge current on a capacitor
 TRANSIENT_POINT = ("tt", 3.3, 27)
@@ -191,16 +181,8 @@ def transient_deck(kit, refpair_netlist, block_netlist):
 
 def library(kit):
     """A one-section library of the combined set at tt with device mismatch on."""
-    root = Path(kit.model_set("combined")).parent
-    missing = [name for name in MISMATCH_FILES if not (root / name).is_file()]
-    if missing:
-        raise FileNotFoundError(f"the kit has no {', '.join(missing)} under {root}")
-    lines = ["* tt transistors and passives with device mismatch, process variation off",
-             f".lib {SECTION}"]
-    lines += [f".param {switch}" for switch in MISMATCH_SWITCHES]
-    lines += [f".include {root / name}" for name in MISMATCH_FILES]
-    lines.append(f".endl {SECTION}")
-    return "\n".join(lines) + "\n"
+    return kit.one_section(SECTION, "tt transistors and passives with device mismatch, "
+                                    "process variation off", SPREAD_POINT[0], mismatch=True)
 
 
 # Read the figures

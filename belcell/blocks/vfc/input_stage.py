@@ -107,7 +107,6 @@ class InputStage:
                     + repeat(f"MC{prefix}", CASCODE_FINGERS, (output, "pcas", f"B{prefix}", "VDD"),
                              pfet, COPY_CASCODE))
 
-        pcas_nodes = ["VDD"] + [f"pcas_{index}" for index in range(1, PCAS_STACK)] + ["pcas"]
         return [
             ("Input resistor, tap vmid at VIN/2",
              string("Rtop", "VIN", "vmid", HALF_UNITS, resistor, length)
@@ -137,8 +136,7 @@ class InputStage:
              [device("MBN", ("ncas", "pbias", "VDD", "VDD"), pfet, **BIAS_FINGER),
               device("MDN", ("ncas", "ncas", "VSS", "VSS"), nfet, **NCAS_DIODE),
               device("MDN2", ("pcas", "ncas", "VSS", "VSS"), nfet, **NCAS_DIODE)]
-             + [device(f"MDP_{index}", (pcas_nodes[index + 1], "pcas", pcas_nodes[index], "VDD"),
-                       pfet, **PCAS_DIODE) for index in range(PCAS_STACK)]),
+             + stack("MDP", 1, PCAS_STACK, ("pcas", "pcas", "VDD", "VDD"), pfet, PCAS_DIODE)),
             ("Dump node DP, held near the middle of the window",
              [device("MHB", ("GN", "pbias", "VDD", "VDD"), pfet, **BIAS_FINGER),
               device("MHNR", ("GN", "GN", "M", "VSS"), nfet, **DUMP_N),
