@@ -31,7 +31,10 @@ the LEF places its pins.
      - 0.7152 V
    * - pbias
      - gate of the PMOS mirrors, for the converter's bias copies
-     - about VDD - 1.5 V
+     - one PMOS gate-source drop below VDD
+
+VBG1 and VBG2 are unbuffered (VBG2 is the tap of a divider of several MΩ), so
+load each only with a MOS gate or a buffer.
 
 Circuit
 -------

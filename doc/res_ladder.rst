@@ -11,8 +11,8 @@ the substrate tie and the resistor body terminal.
 
 Belcell paints each bar as a uhrpoly body with an xpc head at each end, so
 Magic extracts it as sky130_fd_pr__res_xhigh_po_5p73 with l equal to the drawn
-body length plus 0.16 µm. In the converter, string 1 is Rtop, string 2 is Rbot
-and string 3 is Rvi, all from res_ladder_m.
+body length plus 0.16 µm. The converter's input stage does not use a ladder
+cell: it draws its own resistor strings of 131.12 µm units (R = 370 kΩ).
 
 Ports
 -----

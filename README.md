@@ -85,7 +85,7 @@ judge what `make` built: DRC, LVS, R+C extraction (parasitics = "rc" on every ce
 
 In the PNP arrays Q1 (port E1) is the centre unit of a 3 x 3 block and Q2 (port E2) is the eight units around it. Every active unit has the same via in the middle of its emitter under the same met2 band, so Q1 and Q2 see alike wiring. Every base and every dummy emitter is on B. The shared p-tap grid between the units is the collector, and its outer loop is the guard ring and the substrate tie (port C). Each unit is painted to the geometry of the kit's pnp_05v5 device, so Magic extracts it as `sky130_fd_pr__pnp_05v5_W3p40L3p40` (or `_W0p68L0p68`) from its emitter area. doc/pnp_cc8.rst is the arrays' report.
 
-The converter takes its parts from the m sizes. res_ladder_m holds three strings of four 50 kΩ units (Rtop, Rbot and Rvi), mim_array_m sixteen units of about 0.62 pF (the 10 pF timing capacitor, once the level above straps T0 to T15 together), and cascode_mirror_m copies 5 µA 1:1. doc/diffpair.rst, doc/cascode_mirror.rst, doc/res_ladder.rst and doc/mim_array.rst describe each primitive, its sizes and its bench.
+The converter takes its parts from the m sizes, except its resistors: the input stage draws its own resistor strings of 131.12 µm units (R = 370 kΩ). res_ladder_m holds three strings of four 50 kΩ units, mim_array_m sixteen units of about 0.62 pF (the 10 pF timing capacitor, once the level above straps T0 to T15 together), and cascode_mirror_m copies 5 µA 1:1. doc/diffpair.rst, doc/cascode_mirror.rst, doc/res_ladder.rst and doc/mim_array.rst describe each primitive, its sizes and its bench.
 
 | Bench | Cell it judges | Figure | Method |
 |---|---|---|---|
@@ -105,6 +105,8 @@ The reference pair (cell refpair) gives VBG1, flat in temperature, and VBG2, whi
 | VBG1 | about 1.215 V, first-order bandgap |
 | VBG2 | about 0.715 V, tap of the leg 2 divider |
 | pbias | gate of the PMOS mirrors, about 2 µA per copy |
+
+VBG1 and VBG2 are unbuffered (VBG2 is the tap of a divider of several MΩ), so load each only with a MOS gate or a buffer.
 
 Its resistor ratios, divider tap and Qb count come from the VBG2 solver. `make study` runs the temperature-coefficient benches of res_xhigh_po and cap_mim_m3_1 on both of the kit's model sets (`python3 -m belcell.sizing.tc`), simulates VEB(I, T) of the PNP unit and solves the legs (`python3 -m belcell.sizing.vbg2`). It rewrites belcell/blocks/refpair_sizing.toml, which the schematic reads and which is committed with a first line naming the command. CI runs `make study-check`, which solves again into build/ and fails when the solved table differs from the committed one.
 
