@@ -12,7 +12,7 @@ the substrate tie and the resistor body terminal.
 Belcell paints each bar as a uhrpoly body with an xpc head at each end, so
 Magic extracts it as sky130_fd_pr__res_xhigh_po_5p73 with l equal to the drawn
 body length plus 0.16 µm. The converter's input stage does not use a ladder
-cell: it draws its own resistor strings of 131.12 µm units (R = 370 kΩ).
+cell: it draws its own resistor strings, which doc/vfc_input.rst sizes.
 
 Ports
 -----
